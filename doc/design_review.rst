@@ -1,0 +1,128 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    findings against the plan and their cover
+.. ------------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed twice before design work, by reviewers outside it, with hand
+arithmetic and the loop equations. Each finding below gives the failing case, its
+severity, the fix and the run that covers it here. A run named as pending in
+``signoff/pending`` has not yet shown the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - R1
+     - A switch across Cf resets it to 0 V instead of VCM - VCMI, so the PMOS pair is off
+       at ss_cold for 5 to 16 cycles and every frame fails.
+     - blocks the every-corner rows
+     - Reset switches the summing-node plates to VCMI and the output plates to VCM, the
+       VCMI side opening first. No switch lies across a capacitor.
+     - ``levels`` at ss_cold (pending until that corner converts); ``startup``.
+   * - R2
+     - One count of K was 3.08 LSB14 with 19 weighted decisions, so one count of
+       disagreement failed the 3 LSB agreement row.
+     - blocks the agreement row
+     - INT2 integrates a2 w[20] in the feed-forward-open cycle, so every decision counts
+       (one count 2.79 LSB14); levels sit at ideal bin centres.
+     - ``tests/test_word.py`` (every K), ``tests/test_loop.py``; ``levels`` prints the
+       ideal and measured K of each level.
+   * - R3
+     - The DAC switched 1.5 ns after the strobe, before a slow decision had settled.
+     - degrades margin
+     - phi2d at least 3 ns after the strobe, break-before-make in the DAC unit.
+     - ``clocks`` (phi2d after strobe); ``dac_timing`` at tt.
+   * - R4
+     - The residue overran the divided-by-four range near 0.88 FS and overload was
+       silent.
+     - blocks code rows in mismatch runs
+     - A second decision against thresholds shifted by four units; OVR beyond it.
+     - ``overload`` (1.05 FS frame between two mid-scale frames); the model sweep is
+       pending with the model.
+   * - R5
+     - DAC unit mismatch leaves the fixed-seed SNDR row to chance.
+     - degrades margin
+     - A slot for a data-weighted-averaging rotator is reserved in the unit-select path.
+     - pending with the model.
+   * - R6
+     - An NMOS comparator pair at VCM could not reach 2.5 mV of offset at y.
+     - degrades margin
+     - The comparator side resets to VCMI and the preamplifier has a PMOS pair.
+     - ``slice_offset`` (30 fixed seeds, residue mode).
+   * - R7
+     - At 1.08 V y may rise only 0.18 V per side, leaving 11 mV with offsets.
+     - degrades margin
+     - OTA2 keeps its gain over +-0.15 V per side at 1.08 V.
+     - ``ota2_loop`` (gain_swing_db).
+   * - R8
+     - Nine frames of the whole circuit would take 26 to 55 minutes a corner.
+     - blocks the CI time aim
+     - Four two-frame runs side by side, few clock-generator stages, few saved nodes.
+     - ``levels`` prints the CPU seconds of its slowest run.
+
+2 Cases from the second review
+------------------------------
+
+A second review of the plan gave five more cases. Each was checked with the shortest
+run that shows it, and the table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - C1
+     - The eight levels at evenly spaced bin centres all leave a residue of 0.375 DELTA
+       (ideal loop, ``rowan_tally.levels.bench_levels`` before the change), so the second
+       residue decision never runs on transistors and a swapped shift direction passes.
+     - hides a fault
+     - The levels at +-0.643 FS moved to the bin centres at +-0.8855 FS, whose residue is
+       0.875 DELTA, so c is 7 and 0 there.
+     - ``levels`` prints c and c2 of each level; the goal ``levels.second_decisions`` is at
+       least 2; ``tests/test_levels.py``.
+   * - C2
+     - The shift direction UP is registered one edge after the first residue decision, while
+       the slices would need it in phase 2 of that same cycle.
+     - wrong word near full scale
+     - Already handled by the slice design: a slice samples VCM and the resting reference
+       lines in phase 2 and applies its thresholds only in phase 1, so UP is needed from
+       phase 1 of cycle 23, one edge after the decision.
+     - ``levels`` at +-0.8855 FS, where c = 7 and c = 0 use UP both ways.
+   * - C3
+     - Both phase-margin benches measured only the integrating phase, where beta/C is about
+       half of that in the other phase.
+     - hides a stability fault
+     - ``ota1_loop`` and ``ota2_loop`` measure both phases with the capacitors of each and
+       print the lower margin as ``pm_deg``.
+     - ``ota1_loop``, ``ota2_loop``. OTA1 has 55 deg in phase 1 at ss_cold, which stands
+       in ``signoff/pending``.
+   * - C4
+     - The ideal loop overflows at 0.98 FS: the residue passes 2 DELTA and the word is
+       5.2 LSB14 low, and between 0.98 and 1.0 FS the error reaches 92 LSB14.
+     - blocks the top 2 % of full scale
+     - Still open. The fix (a DAC one ninth larger with that part on VCM, so that full scale is
+       0.9 of the DAC range) changes the scaling of the whole loop.
+     - ``ideal_range`` prints the worst ideal error over +-1.0 FS; its goal of 2 LSB14 fails
+       and stands in ``signoff/pending``.
+   * - C5
+     - Controls change on the CLK edge that ends phase 2, in no defined order with the
+       phase.
+     - wrong thresholds or charge with a fast controller
+     - ``switch_driver`` holds every control, UP included, in a latch that is transparent
+       only while phi2 is low.
+     - ``clocks`` and the frame check of the switch driver. The runs with the routed
+       controller's delays wait for the controller flow.

@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# sr_latch.py    writes xschem/sr_latch.sch
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from schematic import Schematic  # noqa: E402
+
+
+def nand(sheet, name, a, b, y, wn, wp, why):
+    """Two-input NAND with input a at the output end of the stack."""
+    stack = f"{name.lower()}_stack"
+    sheet.nmos(f"MN{name}A", y, a, stack, wn, 0.13, why)
+    sheet.nmos(f"MN{name}B", stack, b, "vss", wn, 0.13, why)
+    sheet.pmos(f"MP{name}A", y, a, "vddd", wp, 0.13, why)
+    sheet.pmos(f"MP{name}B", y, b, "vddd", wp, 0.13, why)
+
+
+def build():
+    sheet = Schematic("sr_latch", "NAND set-reset latch with output buffer")
+    sheet.pins("in", "sb", "rb")
+    sheet.pins("out", "q", "qb")
+    sheet.pins("inout", "vddd", "vss")
+
+    sheet.section("latch")
+    nand(sheet, "SET", "sb", "state_b", "state", 1, 1, "set side, minimum logic")
+    nand(sheet, "RESET", "rb", "state", "state_b", 1, 1, "reset side, same as the set side")
+
+    sheet.section("output buffer")
+    sheet.inverter("Q", "state_b", "q", 1, 2, "output buffer, equal loads on the latch")
+    sheet.inverter("QB", "state", "qb", 1, 2, "")
+    return sheet
+
+
+if __name__ == "__main__":
+    build().write()
