@@ -84,10 +84,12 @@ def build():
         sheet.nmos(f"MON{side}", f"ref{side}", "cf1", f"out{side}", 4, 0.13,
                    why(side, "refresh capacitor onto the output in phase 1 only, wide so it loads the output "
                        "up to 500 MHz", "MON"))
-        sheet.pmos(f"MOP{side}", f"out{side}", "cf1b", f"ref{side}", 8, 0.13, "")
+        sheet.pmos(f"MOP{side}", f"out{side}", "cf1b", f"ref{side}", 8, 0.13,
+                   why(side, "twice the NMOS for mid-rail on-resistance", "MOP"))
         sheet.nmos(f"MVN{side}", f"ref{side}", "cf2", "vcm", 1, 0.13,
                    why(side, "refresh capacitor to vcm in phase 2", "MVN"))
-        sheet.pmos(f"MVP{side}", "vcm", "cf2b", f"ref{side}", 2, 0.13, "")
+        sheet.pmos(f"MVP{side}", "vcm", "cf2b", f"ref{side}", 2, 0.13,
+                   why(side, "twice the NMOS, vcm is mid-rail", "MVP"))
         sheet.nmos(f"MFB{side}", f"bot{side}", "cf1", "vcmfb", 4, 0.13,
                    why(side, "low-side plate onto the sink gates in phase 1", "MFB"))
         sheet.nmos(f"MRF{side}", f"bot{side}", "cf2", "vbnr", 1, 0.13,

@@ -32,12 +32,14 @@ def build():
         tag, active = mode.upper(), f"{mode}_active"
         sheet.section(f"mode {mode}")
         nand(sheet, f"DEC{tag}", f"mode_{mode}", "phi2d_b", f"{active}_b", 1, 1, "decode on vddd")
-        sheet.inverter(f"ACT{tag}", f"{active}_b", active, 1, 2, "")
+        sheet.inverter(f"ACT{tag}", f"{active}_b", active, 1, 2, f"drives the {mode}_lo driver gates")
         sheet.nmos(f"MNL{tag}", f"{mode}_lo", active, "vrefn", 2, 0.13,
                    "about 1 kohm into 70 fF of units and wire")
-        sheet.pmos(f"MPL{tag}", f"{mode}_lo", active, "vrefp", 4, 0.13, "")
+        sheet.pmos(f"MPL{tag}", f"{mode}_lo", active, "vrefp", 4, 0.13,
+                   "twice the NMOS, same resistance to vrefp")
         sheet.nmos(f"MNH{tag}", f"{mode}_hi", f"{active}_b", "vrefn", 2, 0.13, "same driver, opposite sense")
-        sheet.pmos(f"MPH{tag}", f"{mode}_hi", f"{active}_b", "vrefp", 4, 0.13, "")
+        sheet.pmos(f"MPH{tag}", f"{mode}_hi", f"{active}_b", "vrefp", 4, 0.13,
+                   f"as MPL{tag}, opposite sense")
     return sheet
 
 

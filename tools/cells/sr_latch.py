@@ -29,7 +29,7 @@ def build():
 
     sheet.section("output buffer")
     sheet.inverter("Q", "state_b", "q", 1, 2, "output buffer, equal loads on the latch")
-    sheet.inverter("QB", "state", "qb", 1, 2, "")
+    sheet.inverter("QB", "state", "qb", 1, 2, "as Q, equal loads on the latch")
     return sheet
 
 
