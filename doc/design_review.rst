@@ -87,13 +87,16 @@ run that shows it, and the table gives the result.
      - cover
    * - C1
      - The eight levels at evenly spaced bin centres all leave a residue of 0.375 DELTA
-       (ideal loop, ``rowan_tally.levels.bench_levels`` before the change), so the second
-       residue decision never runs on transistors and a swapped shift direction passes.
+       in the ideal loop, so the second residue decision never runs on transistors and a
+       swapped shift direction passes every row.
      - hides a fault
-     - The levels at +-0.643 FS moved to the bin centres at +-0.8855 FS, whose residue is
-       0.875 DELTA, so c is 7 and 0 there.
-     - ``levels`` prints c and c2 of each level; the goal ``levels.second_decisions`` is at
-       least 2; ``tests/test_levels.py``.
+     - The levels at +-0.643 FS moved to the bin centres at +-0.8855 FS, whose ideal
+       residue is 0.875 DELTA (c = 7 and 0). On transistors at tt both levels gave their
+       ideal K, but through another decision sequence that ended with c = 4 and 3, so the
+       level choice alone cannot force the second decision. ``flash_codes`` therefore
+       steps y across every threshold of the shifted modes on transistors.
+     - ``flash_codes`` (goal: no wrong code); ``levels`` prints c and c2 of each level, and
+       its goal ``levels.second_decisions`` of at least 2 stands in ``signoff/pending``.
    * - C2
      - The shift direction UP is registered one edge after the first residue decision, while
        the slices would need it in phase 2 of that same cycle.

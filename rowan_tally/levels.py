@@ -154,13 +154,12 @@ wrdata waves.txt v(clk) {' '.join(f'v({t})' for t in THERMO)} v(rst) {' '.join(f
 
 INITIAL = {
     "wp": 0.6, "wn": 0.6, "yp": 0.6, "yn": 0.6, "vcmi": 0.32,
-    "xint1.sump": 0.32, "xint1.sumn": 0.32, "xint2.sump": 0.32, "xint2.sumn": 0.32,
     "bias_p": 0.49, "bias_ota1": 0.735, "bias_ota2": 0.735,
+    **{f"{stage}.{node}": 0.32 for stage in ("xint1", "xint2") for node in ("sump", "sumn")},
+    **{f"{stage}.xota.{node}": 0.317 for stage in ("xint1", "xint2")
+       for node in ("vcmfb", "botp", "botn", "vbnr")},
+    **{f"{stage}.xota.{node}": 0.6 for stage in ("xint1", "xint2") for node in ("refp", "refn")},
 }
-for _integrator in ("xint1", "xint2"):
-    for _node, _volts in (("vcmfb", 0.317), ("botp", 0.317), ("botn", 0.317), ("vbnr", 0.317),
-                          ("refp", 0.6), ("refn", 0.6)):
-        INITIAL[f"{_integrator}.xota.{_node}"] = _volts
 
 
 def _initial_state():
@@ -200,8 +199,8 @@ def read_run(folder, vddd, frames=FRAMES):
 
     counts = [sum(bit(t, edge - 0.3e-9) for t in THERMO) for edge in edges]
     # cycle 0 is the last cycle with rst high: the controller also holds rst in reset
-    reset = [bit("rst", edge + 0.5 * PERIOD) for edge in edges]
-    starts = [n for n in range(len(edges) - 1) if reset[n] and not reset[n + 1]]
+    reset = [bit("rst", edge + 0.5 * PERIOD) for edge in edges if edge + 0.5 * PERIOD <= time_axis[-1]]
+    starts = [n for n in range(len(reset) - 1) if reset[n] and not reset[n + 1]]
     if len(starts) < frames:
         raise ValueError(f"{folder}: {len(starts)} frame starts seen, {frames} expected")
 

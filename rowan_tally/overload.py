@@ -16,6 +16,19 @@ from . import levels, loop
 OVERLOAD = 1.05 * loop.FULL_SCALE
 
 
+def figures(results):
+    """OVR of each frame and the change of the mid-scale code across the overload."""
+    if len(results) != 3:
+        raise ValueError(f"{len(results)} frames, 3 expected")
+    (_, first_code, first_ovr), (_, over_code, over_ovr), (_, last_code, last_ovr) = results
+    return {
+        "overload_dout": over_code,
+        "overload_ovr": int(over_ovr),
+        "mid_ovr": int(first_ovr) + int(last_ovr),
+        "recovery_lsb": abs(last_code - first_code),
+    }
+
+
 def main():
     environment = os.environ
     vdd = float(environment["SIGNOFF_VDD"])
@@ -34,11 +47,8 @@ def main():
         return 1
 
     results, _ = levels.read_run(folder, vddd, frames=len(inputs))
-    (first, first_code, first_ovr), (_, over_code, over_ovr), (_, last_code, last_ovr) = results
-    print(f"overload_dout = {over_code}")
-    print(f"overload_ovr = {int(over_ovr)}")
-    print(f"mid_ovr = {int(first_ovr) + int(last_ovr)}")
-    print(f"recovery_lsb = {abs(last_code - first_code)}")
+    for name, value in figures(results).items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {seconds:.1f}")
     return 0
 

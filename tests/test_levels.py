@@ -101,3 +101,20 @@ class Levels(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Overload(unittest.TestCase):
+
+    def test_figures(self):
+        from rowan_tally import overload
+        frames = [(None, 1055, False), (None, 8191, True), (None, 1057, False)]
+        result = overload.figures(frames)
+        self.assertEqual(result["overload_ovr"], 1)
+        self.assertEqual(result["mid_ovr"], 0)
+        self.assertEqual(result["recovery_lsb"], 2)
+        self.assertEqual(overload.figures(list(reversed(frames)))["recovery_lsb"], 2)
+
+    def test_missing_frame(self):
+        from rowan_tally import overload
+        with self.assertRaises(ValueError):
+            overload.figures([(None, 1, False), (None, 2, True)])
