@@ -32,3 +32,120 @@ its cause and the fix now in the design or the benches.
    x to 1 as rising edges. Whether a time point fell inside the edge depended on the step
    size, so the fault came and went with the step limit. The bridges now have one
    threshold at half the supply, which has no unknown state.
+
+1.4 Whole-circuit start-up not settled at the first frame
+   In the first whole-circuit runs the first integration cycles moved w by 4 mV and 31 mV
+   where 7 mV was due, while the output common modes of both integrators were still
+   moving by up to 80 mV. Every node started at zero and three reset cycles did not
+   settle VCMI (2.7 pF charged from 20 uA) and the CMFB capacitors. The levels deck now
+   starts the integrator, CMFB and bias nodes near their settled values.
+
+1.5 Timestep too small with a looser tolerance
+   A trial of the levels deck with ``reltol=1e-3`` ran twice as fast, but two of four runs
+   stopped with "timestep too small" (one during the supply ramp, one at 1.13 us). The
+   benches keep ``reltol=1e-4``.
+
+2 First integrator and OTA
+--------------------------
+
+2.1 Wrong currents from wide single fingers
+   A mirror drawn as one 88 um finger passed 1.4 uA instead of 220 uA in the kit model.
+   Single fingers wider than about 10 um behave so; every wide device now has fingers of
+   4 to 5 um.
+
+2.2 Cascode cut off while slewing
+   INT1 took 19 ns to settle because the output branch (70 uA) was below half the tail
+   (110 uA per side), so the cascode cut off and the gain booster saturated. The branch
+   current is now at least half the tail, and the booster runs at 6.7 uA, not 3.3 uA,
+   which had left a 2 ns tail.
+
+2.3 CMFB swamped by the current-sink gates
+   With the CMFB driving the whole current sink, 1.2 pF of gate capacitance swamped
+   38 fF sense capacitors and the output common mode sat at 1.15 V. The sink is split
+   (16 fingers on a replica bias, 4 on the CMFB line) and the sense capacitors are 75 fF.
+
+2.4 Common-mode offset from the sink replica
+   The replica that biases the sinks ran at other drain voltages than the sinks, which
+   left 20 to 30 mV of output common-mode offset. It is cascoded, has an input-pair-like
+   device at VCMI, and is 2 % narrower.
+
+2.5 Charge injection onto the CMFB line
+   The enlarged CMFB switch put a 44 mV common-mode step into phase 2. A half-size dummy
+   switch cancels it.
+
+2.6 Loop-gain bench errors
+   A 1 Tohm bleed resistor let gate leakage pull the summing nodes to 0.85 V, the bleed
+   made a false crossing near 2 Hz, and a voltage-only loop break read the phase-1
+   margin too high (119 deg against 85 deg). The benches use 10 Mohm bleeds, take the
+   last crossing, and inject voltage and current at one break (Middlebrook).
+
+2.7 Transmission gates near 0.6 V at ss_cold (open)
+   The unit transmission gate (1 um and 2 um at minimum length) measures 5 kohm at 0.6 V
+   at tt but 35 to 59 kohm at ss, 1.08 V, -40 C, where neither device is well on. The
+   integrator output resets do not finish in one phase there, INT2's start-up common mode
+   is 39 mV off, the phase-1 load of OTA1 fades and its margin falls to 55 deg. Wider or
+   boosted switches are the fix; the rows stand in ``signoff/pending``.
+
+3 Flash
+-------
+
+3.1 Input pair sized on a wrong gate-capacitance reading
+   The input pair was first sized (32/2 um) on a capacitance read with the source
+   following the gate, which hides Cgs. The real load was 530 fF and the C_in share of
+   the comparator node fell to 0.22. Read differentially with the tail at AC ground, the
+   pair became 16/0.5 um and the share is 0.52.
+
+3.2 Preamplifier starving the latch
+   Wide diode loads gave a 0.445 V output and a gain of 4, which left the NMOS latch
+   inputs nearly off. Loads of 4 um length with cross-coupling of 0.6 give 0.56 V and a
+   gain of 6.6.
+
+3.3 Latch offset from its reset devices
+   A per-device sensitivity run gave 3.4 mV at the comparator input from the reset PMOS:
+   they switched on the same edge as the tail, and charge dumped at their opening lifted
+   the latch nodes 120 mV above vdd. The resets are now minimum size and open one
+   long-channel inverter delay before the tail closes, which gave 1.35 mV.
+
+3.4 Hysteresis from the SR latch
+   The NAND inputs load the comparator outputs by an amount that depends on the latch
+   state, which gave 1.8 mV of hysteresis at y. Two inverters inside the comparator now
+   isolate the latch, and the effect is under 1 uV.
+
+3.5 Duplicate device names
+   Two gates of the threshold generator produced the same device name and ngspice
+   stopped. The generator now refuses repeated names.
+
+4 Clock generator and switch driver
+-----------------------------------
+
+4.1 Strobe to phi2d below 3 ns away from the corner temperatures
+   The first delay used long-channel MOS and moved with temperature: 2.02 ns at ff and
+   -40 C, and phi2d only 15.8 ns wide at ss and 125 C. The delays are now rppd resistors
+   and MIM capacitors, with a ramp that falls fast and recovers slowly so that the slow
+   corner starts lower; strobe to phi2d is 3.50 to 4.08 ns at all nine corner and
+   temperature pairs.
+
+4.2 Break-before-make not guaranteed in the feed-forward switches
+   Gating each feed-forward switch on the other's control let the PMOS of one gate
+   overlap the other switch by one stage. Each now waits for the other's complement,
+   its last edge, with the waiting input on the strong device.
+
+4.3 Latch keeper winning against the input
+   A 0.3/0.3 um keeper held ffo at -40 C. The keeper is 0.15/0.5 um and the input PMOS
+   1 um.
+
+4.4 Slow threshold reading of the delay ramp
+   A NAND reading the slow ramp added 1.5 ns at ss and -40 C, where both devices are
+   barely on at mid-rail. A lightly loaded inverter now reads the ramp.
+
+5 Controller and benches
+------------------------
+
+5.1 VALID checked too early in the word test
+   The word test first checked VALID before it had counted the frame as finished. The
+   frame count now moves before the edge that ends the frame.
+
+5.2 Bench measures that never ran
+   ``{vddd}`` cannot be read inside ``.control``, and ``>`` in a ``let`` expression is
+   taken as output redirection. The benches pass such values with ``.csparam`` and use
+   ``gt``.

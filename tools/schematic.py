@@ -31,6 +31,7 @@ Methods
     resistor(name, a, b, w, l, why, bends=0, body=None)     rppd
     inverter(name, a, y, wn, wp, why, why_p=None, ln=0.13, lp=0.13)
     nand(name, inputs, y, wn, wp, why, why_p=None)
+    nand2(name, a, b, y, wn, wp, why)           MNXA, MNXB, net x_stack
     nor(name, inputs, y, wn, wp, why, why_p=None)
     gate(name, pulldown, y, wn, wp, why, why_p=None)
     tgate(name, a, b, on, onb, wn, wp, why, why_p=None)
@@ -134,6 +135,14 @@ class Schematic:
 
     def nand(self, name, inputs, y, wn, wp, why, why_p=None):
         self.gate(name, ("series", *inputs), y, wn, wp, why, why_p)
+
+    def nand2(self, name, a, b, y, wn, wp, why):
+        """Two-input NAND named by input (MNXA, MNXB, ...), input a at the output end."""
+        stack = f"{name.lower()}_stack"
+        self.nmos(f"MN{name}A", y, a, stack, wn, 0.13, why)
+        self.nmos(f"MN{name}B", stack, b, self.ground, wn, 0.13, why)
+        self.pmos(f"MP{name}A", y, a, self.supply, wp, 0.13, why)
+        self.pmos(f"MP{name}B", y, b, self.supply, wp, 0.13, why)
 
     def nor(self, name, inputs, y, wn, wp, why, why_p=None):
         self.gate(name, ("parallel", *inputs), y, wn, wp, why, why_p)

@@ -10,14 +10,6 @@ from schematic import Schematic  # noqa: E402
 MODES = "crud"
 
 
-def nand(sheet, name, a, b, y, wn, wp, why):
-    """Two-input NAND with input a at the output end of the stack."""
-    stack = f"{name.lower()}_stack"
-    sheet.nmos(f"MN{name}A", y, a, stack, wn, 0.13, why)
-    sheet.nmos(f"MN{name}B", stack, b, "vss", wn, 0.13, why)
-    sheet.pmos(f"MP{name}A", y, a, "vddd", wp, 0.13, why)
-    sheet.pmos(f"MP{name}B", y, b, "vddd", wp, 0.13, why)
-
 
 def build():
     sheet = Schematic("ref_lines", "reference lines of the flash thresholds")
@@ -31,7 +23,7 @@ def build():
     for mode in MODES:
         tag, active = mode.upper(), f"{mode}_active"
         sheet.section(f"mode {mode}")
-        nand(sheet, f"DEC{tag}", f"mode_{mode}", "phi2d_b", f"{active}_b", 1, 1, "decode on vddd")
+        sheet.nand2(f"DEC{tag}", f"mode_{mode}", "phi2d_b", f"{active}_b", 1, 1, "decode on vddd")
         sheet.inverter(f"ACT{tag}", f"{active}_b", active, 1, 2, f"drives the {mode}_lo driver gates")
         sheet.nmos(f"MNL{tag}", f"{mode}_lo", active, "vrefn", 2, 0.13,
                    "about 1 kohm into 70 fF of units and wire")

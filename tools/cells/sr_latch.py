@@ -8,14 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from schematic import Schematic  # noqa: E402
 
 
-def nand(sheet, name, a, b, y, wn, wp, why):
-    """Two-input NAND with input a at the output end of the stack."""
-    stack = f"{name.lower()}_stack"
-    sheet.nmos(f"MN{name}A", y, a, stack, wn, 0.13, why)
-    sheet.nmos(f"MN{name}B", stack, b, "vss", wn, 0.13, why)
-    sheet.pmos(f"MP{name}A", y, a, "vddd", wp, 0.13, why)
-    sheet.pmos(f"MP{name}B", y, b, "vddd", wp, 0.13, why)
-
 
 def build():
     sheet = Schematic("sr_latch", "NAND set-reset latch with output buffer")
@@ -24,8 +16,8 @@ def build():
     sheet.pins("inout", "vddd", "vss")
 
     sheet.section("latch")
-    nand(sheet, "SET", "sb", "state_b", "state", 1, 1, "set side, minimum logic")
-    nand(sheet, "RESET", "rb", "state", "state_b", 1, 1, "reset side, same as the set side")
+    sheet.nand2("SET", "sb", "state_b", "state", 1, 1, "set side, minimum logic")
+    sheet.nand2("RESET", "rb", "state", "state_b", 1, 1, "reset side, same as the set side")
 
     sheet.section("output buffer")
     sheet.inverter("Q", "state_b", "q", 1, 2, "output buffer, equal loads on the latch")

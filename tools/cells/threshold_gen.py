@@ -11,14 +11,6 @@ UNIT = 1.33  # cap_cmim side in um, about 2.87 fF with its edge term
 UNITS = 12   # threshold units a side
 
 
-def nand(sheet, name, a, b, y, wn, wp, why):
-    """Two-input NAND with input a at the output end of the stack."""
-    stack = f"{name.lower()}_stack"
-    sheet.nmos(f"MN{name}A", y, a, stack, wn, 0.13, why)
-    sheet.nmos(f"MN{name}B", stack, b, "vss", wn, 0.13, why)
-    sheet.pmos(f"MP{name}A", y, a, "vddd", wp, 0.13, why)
-    sheet.pmos(f"MP{name}B", y, b, "vddd", wp, 0.13, why)
-
 
 def build():
     sheet = Schematic("threshold_gen", "input and threshold capacitors of a slice")
@@ -34,7 +26,7 @@ def build():
     sheet.inverter("P1B", "phi1_b", "phi1_on", 1, 2, "drives the y NMOS gates")
     sheet.inverter("P2A", "phi2d", "phi2d_b", 0.5, 1, "as P1A")
     sheet.inverter("P2B", "phi2d_b", "phi2d_on", 1, 2, "drives the vcm NMOS gates")
-    nand(sheet, "RESET", "phi2", "phi2d", "reset_b", 0.5, 0.5, "top reset opens at the fall of phi2")
+    sheet.nand2("RESET", "phi2", "phi2d", "reset_b", 0.5, 0.5, "top reset opens at the fall of phi2")
     sheet.inverter("R", "reset_b", "reset", 0.5, 1, "drives the two 0.5u top resets")
 
     for side in "pn":
