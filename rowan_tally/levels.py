@@ -34,25 +34,41 @@ CONTROLS = ["rst", "pre", "ffo", "hold", "res", "shift", "up"]
 def bench_levels():
     """Ideal bin centres nearest eight evenly spaced points over +-0.9 FS.
 
-    The points at +-0.643 FS are replaced by the bin centres between 0.85
-    and 0.9 FS whose own residue is largest (0.875 DELTA), so that the second residue decision
-    (c = 0 or 7) is exercised in both directions.
+    The points at +-0.643 FS are replaced by bin centres between 0.85 and
+    0.9 FS whose residue lies past 0.8 DELTA (c = 0 or 7), so that the
+    second residue decision is exercised in both directions.
     """
     points = [loop.FULL_SCALE * (-0.9 + 1.8 * n / 7) for n in range(8)]
     centres = [loop.bin_centre(u) for u in points]
-    centres[1] = _largest_residue_bin(-1)
-    centres[6] = _largest_residue_bin(+1)
+    centres[1] = outer_residue_bin(-1)
+    centres[6] = outer_residue_bin(+1)
     return sorted(centres)
 
 
-def _largest_residue_bin(sign):
-    steps = 2000
+def decision_margin(u):
+    """Smallest distance of y from a coarse threshold over the 20 decisions, volts."""
+    conversion = loop.convert(u)
+    thresholds = [j * loop.DELTA for j in loop.SLICES]
+    return min(abs(y - t) for y in conversion.y_trace[:loop.CYCLES] for t in thresholds)
+
+
+def outer_residue_bin(sign, steps=4000):
+    """The bin past 0.8 DELTA of residue whose decisions lie farthest from a threshold.
+
+    A decision that falls within a fraction of a millivolt of a threshold
+    may go either way on transistors; the loop then reaches the same K by
+    another path whose residue is one DELTA away, and the second decision
+    goes unused.
+    """
     starts = {}
     for n in range(steps + 1):
         u = sign * loop.FULL_SCALE * (0.85 + 0.05 * n / steps)
         starts.setdefault(loop.convert(u).k, u)
     centres = [loop.bin_centre(u) for u in starts.values()]
-    return max(centres, key=lambda u: (round(sign * loop.convert(u).residue / loop.DELTA, 6), -abs(u)))
+    outer = [u for u in centres if sign * loop.convert(u).residue > 0.8 * loop.DELTA]
+    if not outer:
+        raise ValueError("no bin between 0.85 and 0.9 FS has a residue past 0.8 DELTA")
+    return max(outer, key=lambda u: (round(decision_margin(u), 9), -abs(u)))
 
 
 def pairs(levels):

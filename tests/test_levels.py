@@ -94,13 +94,20 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(max(chosen), -min(chosen), delta=1e-3)
         self.assertLess(max(chosen), 0.9 * loop.FULL_SCALE + 0.001)
 
+    def test_outer_levels_clear_of_thresholds(self):
+        for sign in (-1, 1):
+            u = levels.outer_residue_bin(sign)
+            self.assertGreater(sign * loop.convert(u).residue, 0.8 * loop.DELTA)
+            self.assertGreater(levels.decision_margin(u), 0.04 * loop.DELTA)
+
+    def test_decision_margin(self):
+        # u = 0: y starts on the middle threshold (j = 0) and stays within it
+        self.assertAlmostEqual(levels.decision_margin(0.0), 0.0, places=12)
+        self.assertGreater(levels.decision_margin(0.5 * loop.DELTA), 0.0)
+
     def test_pairs_far_apart(self):
         for first, second in levels.pairs(levels.bench_levels()):
             self.assertGreater(abs(second - first), 0.5 * loop.FULL_SCALE)
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class Overload(unittest.TestCase):
@@ -118,3 +125,7 @@ class Overload(unittest.TestCase):
         from rowan_tally import overload
         with self.assertRaises(ValueError):
             overload.figures([(None, 1, False), (None, 2, True)])
+
+
+if __name__ == "__main__":
+    unittest.main()
