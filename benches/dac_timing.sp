@@ -53,8 +53,8 @@ xdriver  phi1 phi1e phi2 phi2d zero zero zero zero zero zero zero
 * Slice j = 0 deciding on y, and the first integrator
 * ==============================================================================
 
-* y is -20 mV in the first decision and {overdrive} above the threshold in the
-* second, so the unit that the slice drives swings the other way on a slow
+* y is -20 mV in the first decision and {overdrive} above the ideal threshold in
+* the second, so the unit that the slice drives swings the other way on a slow
 * decision.
 .param overdrive=0.5m
 vyp      yp_s     0  pwl(0 0.59 70n 0.59 71n {0.6 + overdrive / 2})
@@ -83,11 +83,36 @@ xloadn   wn       0  cap_cmim w=18u l=18u m=2
 * Runs
 * ==============================================================================
 
-* The second phase 2 ends at about 104.6 ns; w is read just before.
+* The slice's own trip point is found first, by bisection over 12 runs from
+* -8 mV to +8 mV at y, so that 0.5 mV past it is a slow decision at every
+* corner: the slice's offset may exceed 0.5 mV. The latch holds each decision
+* to the end of the cycle, where it is read. Then the DAC runs on a decision
+* 0.5 mV past the trip point and on one 50 mV past it. The second phase 2 ends
+* at about 104.6 ns; w is read just before.
 .csparam half = {vddd / 2}
 
 .control
 save wp wn t4 strobe dac_phi2d
+let low = -8m
+let high = 8m
+repeat 12
+  let middle = (low + high) / 2
+  alterparam overdrive = $&middle
+  reset
+  tran 0.2n 104.4n 0 0.2n uic
+  meas tran decided find v(t4) at=104n
+  if decided > half
+    let high = middle
+  else
+    let low = middle
+  end
+end
+let trip_mv = 1e3 * high
+echo "trip_mv = $&trip_mv"
+
+let slow_drive = high + 0.5m
+alterparam overdrive = $&slow_drive
+reset
 tran 0.2n 104.4n 0 0.2n uic
 let w = v(wp) - v(wn)
 meas tran w_slow find w at=104.3n
@@ -99,7 +124,9 @@ let margin_ns = 1e9 * (phi2d_s - decided_s)
 set slow = "$&w_slow"
 set decision = "$&decision_ns"
 set margin = "$&margin_ns"
-alterparam overdrive=50m
+
+let fast_drive = high + 50m
+alterparam overdrive = $&fast_drive
 reset
 tran 0.2n 104.4n 0 0.2n uic
 let w = v(wp) - v(wn)

@@ -254,13 +254,49 @@ def spiceinit(folder):
 
 
 def simulate(folder):
-    """Runs ngspice in folder; returns its exit status and CPU seconds."""
+    """Runs ngspice in folder; returns its exit status and CPU seconds.
+
+    A run that stops with "Timestep too small" is run once more with the step
+    limited to RETRY_STEP instead of 1 ns; its first log is kept as
+    ngspice_first.log. A second failure stands.
+    """
+    status, seconds = _ngspice(folder)
+    if status != 0 and "Timestep too small" in (folder / "ngspice.log").read_text():
+        (folder / "ngspice.log").rename(folder / "ngspice_first.log")
+        deck_text = (folder / "run.sp").read_text()
+        (folder / "run.sp").write_text(retry_deck(deck_text))
+        status, more = _ngspice(folder)
+        seconds += more
+    return status, seconds
+
+
+RETRY_STEP = "0.9n"
+
+
+def retry_deck(deck_text):
+    """The same deck with the transient step limit lowered to RETRY_STEP."""
+    lines = deck_text.splitlines()
+    found = [n for n, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} .tran lines, 1 expected")
+    words = lines[found[0]].split()
+    if len(words) not in (5, 6) or words[5:] not in ([], ["uic"]):
+        raise ValueError(f"unexpected .tran line: {lines[found[0]]}")
+    words[4] = RETRY_STEP
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def retried(folder):
+    return (folder / "ngspice_first.log").exists()
+
+
+def _ngspice(folder):
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def simulate_all(folders):
@@ -318,6 +354,7 @@ def main():
     print(f"second_decisions = {second_decisions}")
     print(f"power_mw = {1e3 * sum(powers) / len(powers):.4f}")
     print(f"cpu_s = {max(seconds for _, seconds in timed):.1f}")
+    print(f"retried_runs = {sum(retried(folder) for folder, _, _ in folders)}")
     return 0
 
 

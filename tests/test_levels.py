@@ -105,6 +105,16 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(levels.decision_margin(0.0), 0.0, places=12)
         self.assertGreater(levels.decision_margin(0.5 * loop.DELTA), 0.0)
 
+    def test_retry_deck_lowers_step(self):
+        deck = "* title\n.tran 1n 2.19e-06 0 1n uic\n.end\n"
+        self.assertIn(".tran 1n 2.19e-06 0 0.9n uic", levels.retry_deck(deck))
+
+    def test_retry_deck_needs_one_tran(self):
+        with self.assertRaises(ValueError):
+            levels.retry_deck("* title\n.end\n")
+        with self.assertRaises(ValueError):
+            levels.retry_deck("* title\n.tran 1n 2u\n.end\n")
+
     def test_pairs_far_apart(self):
         for first, second in levels.pairs(levels.bench_levels()):
             self.assertGreater(abs(second - first), 0.5 * loop.FULL_SCALE)
