@@ -28,7 +28,7 @@ severity, the fix and the run that covers it here. A run named as pending in
      - blocks the every-corner rows
      - Reset switches the summing-node plates to VCMI and the output plates to VCM, the
        VCMI side opening first. No switch lies across a capacitor.
-     - ``levels`` at ss_cold (pending until that corner converts); ``startup``.
+     - ``levels`` at ss_cold; rows ``int1_startup`` and ``int2_startup``.
    * - R2
      - One count of K was 3.08 LSB14 with 19 weighted decisions, so one count of
        disagreement failed the 3 LSB agreement row.
@@ -41,14 +41,17 @@ severity, the fix and the run that covers it here. A run named as pending in
      - The DAC switched 1.5 ns after the strobe, before a slow decision had settled.
      - degrades margin
      - phi2d at least 3 ns after the strobe, break-before-make in the DAC unit.
-     - ``clocks`` (phi2d after strobe); ``dac_timing`` at tt.
+     - Rows ``strobe_margin`` (``clocks``) and ``dac_timing``, at every corner at
+       -40, 27 and 125 C.
    * - R4
      - The residue overran the divided-by-four range near 0.88 FS and overload was
        silent.
      - blocks code rows in mismatch runs
      - A second decision against thresholds shifted by four units; OVR beyond it.
-     - ``overload`` (1.05 FS frame between two mid-scale frames); the model sweep is
-       pending with the model.
+     - Rows ``overload_flag``, ``overload_clear`` and ``overload_recovery`` (a 1.05 FS
+       frame between two mid-scale frames, every corner); the recovery row misses by one
+       count at tt and stands in ``signoff/pending``. The model sweep waits for the
+       model.
    * - R5
      - DAC unit mismatch leaves the fixed-seed SNDR row to chance.
      - degrades margin
@@ -90,13 +93,16 @@ run that shows it, and the table gives the result.
        in the ideal loop, so the second residue decision never runs on transistors and a
        swapped shift direction passes every row.
      - hides a fault
-     - The levels at +-0.643 FS moved to the bin centres at +-0.8855 FS, whose ideal
-       residue is 0.875 DELTA (c = 7 and 0). On transistors at tt both levels gave their
-       ideal K, but through another decision sequence that ended with c = 4 and 3, so the
-       level choice alone cannot force the second decision. ``flash_codes`` therefore
-       steps y across every threshold of the shifted modes on transistors.
-     - ``flash_codes`` (goal: no wrong code); ``levels`` prints c and c2 of each level, and
-       its goal ``levels.second_decisions`` of at least 2 stands in ``signoff/pending``.
+     - The levels at +-0.643 FS moved to bin centres between 0.85 and 0.9 FS whose ideal
+       residue is 0.875 DELTA (c = 7 and 0), first +-0.8855 FS, then +-0.8923 FS, whose
+       decisions lie farthest from any threshold. On transistors at tt both pairs gave
+       their ideal K through another decision sequence that ended with c = 4 and 3
+       (``doc/failures.rst`` 1.6). ``flash_codes`` steps y across every threshold of
+       both shifted modes on transistors, with UP high and low, so a swapped shift
+       direction gives wrong codes there.
+     - Row ``flash_codes`` (no wrong code; met at tt and ff_hot, missed at ss_cold);
+       row ``second_decisions`` (at least 2 levels with c = 0 or 7) stands in
+       ``signoff/pending``.
    * - C2
      - The shift direction UP is registered one edge after the first residue decision, while
        the slices would need it in phase 2 of that same cycle.
@@ -104,7 +110,8 @@ run that shows it, and the table gives the result.
      - Already handled by the slice design: a slice samples VCM and the resting reference
        lines in phase 2 and applies its thresholds only in phase 1, so UP is needed from
        phase 1 of cycle 23, one edge after the decision.
-     - ``levels`` at +-0.8855 FS, where c = 7 and c = 0 use UP both ways.
+     - Row ``flash_codes``: its ``up`` and ``down`` modes set UP as the controller does
+       in cycle 23 and read the slices in the phase 1 that follows.
    * - C3
      - Both phase-margin benches measured only the integrating phase, where beta/C is about
        half of that in the other phase.
@@ -119,8 +126,8 @@ run that shows it, and the table gives the result.
      - blocks the top 2 % of full scale
      - Still open. The fix (a DAC one ninth larger with that part on VCM, so that full scale is
        0.9 of the DAC range) changes the scaling of the whole loop.
-     - ``ideal_range`` prints the worst ideal error over +-1.0 FS; its goal of 2 LSB14 fails
-       and stands in ``signoff/pending``.
+     - Row ``ideal_range`` (worst ideal error over +-1.0 FS, at most 2 LSB14) fails and
+       stands in ``signoff/pending``.
    * - C5
      - Controls change on the CLK edge that ends phase 2, in no defined order with the
        phase.

@@ -45,6 +45,38 @@ its cause and the fix now in the design or the benches.
    stopped with "timestep too small" (one during the supply ramp, one at 1.13 us). The
    benches keep ``reltol=1e-4``.
 
+1.6 Outer levels converted through another decision path (open)
+   The levels with an ideal residue of 0.875 DELTA, chosen so that the first residue
+   count is 0 or 7, reached their ideal K on transistors at tt but with c = 4 and 3: the
+   decision sequence parted from the ideal one near the end of the frame and the
+   residue came out one DELTA lower in magnitude. The first pair (+-0.8855 FS) had a
+   decision 0.1 mV from a threshold. The second pair (+-0.8923 FS, the bins between
+   0.85 and 0.9 FS whose decisions lie farthest from any threshold, 2.9 mV) parted in
+   cycle 19, where the ideal y lies 5.1 mV under the 2 DELTA threshold: on transistors y
+   runs at least 4.7 % above the ideal loop against the coarse thresholds there. The
+   ideal loop with y scaled by 1.04 gives no bin between 0.85 and 0.9 FS whose first
+   count stays at 0 or 7. The cause of the excess in y is not yet found; the row
+   ``second_decisions`` stands in ``signoff/pending``.
+
+1.7 Timestep too small at ss_cold in the last cycle of a frame
+   One of the four levels runs at ss_cold stopped with "timestep too small" at 2.127 us,
+   3.7 ns after the CLK fall of the last cycle of its second frame; the other three
+   finished. The same deck with the step limit lowered from 1 ns to 0.9 ns ran through.
+   A run that stops so is now run once more with the 0.9 ns limit; its first log is kept
+   as ``ngspice_first.log``, the bench prints ``retried_runs``, and a second failure
+   stands.
+
+1.8 Mid-scale word off after an overload frame (open)
+   The overload bench converts a mid-scale level, 1.05 FS, then the mid-scale level
+   again. At ff_hot the two mid-scale words are equal. At tt the second gave K = 3323
+   (DOUT 1057) against 3322 (DOUT 1055); its decisions part from the first frame's in
+   cycle 3, so some node still differs at the start of that frame. At ss_cold the frame
+   after the overload starts with coarse counts 7, 7, 4, 1 and gives DOUT 1698 against
+   1060: the integrators, driven into their rails through the overload frame, are far
+   from their reset state after the one reset cycle. Their reset switches are the
+   transmission gates of failure 2.7, which are 35 to 59 kohm at ss_cold. The row
+   ``overload_recovery`` stands in ``signoff/pending``.
+
 2 First integrator and OTA
 --------------------------
 
@@ -114,6 +146,20 @@ its cause and the fix now in the design or the benches.
 3.5 Duplicate device names
    Two gates of the threshold generator produced the same device name and ngspice
    stopped. The generator now refuses repeated names.
+
+3.6 Flash codes compressed at ss_cold (open)
+   At ss_cold, with y 2 mV either side of each threshold, 29 of 56 codes were wrong:
+   in every mode the count is one low just above a positive threshold and one high just
+   below a negative one, as if y reached the slices 2 to 4 % short. At tt and ff_hot no
+   code is wrong. The slices sample y and the reference lines through the transmission
+   gates of failure 2.7, which are 35 to 59 kohm there; a run with wider switches has not
+   yet been made. The row ``flash_codes`` stands in ``signoff/pending``.
+
+3.7 No decision at 0.5 mV past the ideal threshold at ss_cold
+   The DAC-timing bench put y 0.5 mV past the ideal threshold and found no decision at
+   ss_cold at -40 C and 27 C: the slice's own trip point lies 0.66 and 0.63 mV past it
+   there. The bench now finds the trip point by bisection (12 runs over +-8 mV) and runs
+   the slow case 0.5 mV past it, so that the case is a slow decision at every corner.
 
 4 Clock generator and switch driver
 -----------------------------------

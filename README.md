@@ -36,7 +36,52 @@ The table below gives the figures of the whole circuit and its blocks on transis
 no layout yet). Each figure names the run that made it: `signoff sim signoff/rowan_tally.toml BENCH
 --corner CORNER`, or the CI run of `signoff run`.
 
-RESULTS_TABLE
+### 2.1 Whole converter
+
+From `signoff sim signoff/rowan_tally.toml BENCH --corner CORNER`, one bench at one corner, on
+2026-12-20 (levels: the level set of this release, outer levels at ±0.8923 FS).
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| linearity_typical, linearity | `levels.inl_lsb` | ≤ 4 (tt), ≤ 10 LSB14 | 0.377 | **104.9** | 1.632 |
+| conversion | `levels.error_lsb` | ≤ 164 LSB14 | 0.378 | 114.2 | 2.894 |
+| power | `levels.power_mw` | ≤ 6 mW (tt) | 1.577 | 1.255 | 1.925 |
+| second_decisions | `levels.second_decisions` | ≥ 2 | **0** | **0** | **0** |
+| — | `levels.coarse_error_lsb` (coarse counts alone) | — | 6.97 | 118.4 | 6.97 |
+| — | `levels.cpu_s`, CPU of the slowest two-frame run | — | 1945 s | 1987 s | 1806 s |
+| overload_flag | `overload.overload_ovr` | ≥ 1 | 1 | 1 | 1 |
+| overload_clear | `overload.mid_ovr` | ≤ 0 | 0 | 0 | 0 |
+| overload_recovery | `overload.recovery_lsb` | ≤ 1 LSB14 | **2** | **638** | 0 |
+| flash_codes | `flash_codes.wrong_codes` of 56 | ≤ 0 | 0 (2026-12-19) | **29** | 0 |
+
+All eight levels give exactly their ideal K at tt. At ss_cold the frame that follows a frame near
+full scale converts wrong (doc/failures.rst 1.8), and at every corner the outer levels reach their K
+without the second residue decision (1.6). The CPU times are of runs that shared the eight cores
+with seven to ten other simulations. The whole CI run of the previous commit took 3666 s of wall
+time (that run failed at its sign-off step); the current figure is printed at the end of `.ci/run`.
+
+### 2.2 Blocks
+
+tt from `signoff sim ... --corner tt` on 2026-12-20, at −40, 27 and 125 °C; the worst value over
+tt, ss_cold and ff_hot (nine values) from the CI run of the previous commit, whose circuits are
+unchanged here.
+
+| row | figure | limit | tt (−40 / 27 / 125 °C) | worst of nine |
+|---|---|---|---|---|
+| ota1_gain | `ota1_loop.gain_db` | ≥ 66 dB | 72.5 / 71.0 / 67.6 | **63.5** (ss_cold, 125 °C) |
+| ota1_phase_margin | `ota1_loop.pm_deg`, lower of both phases | ≥ 60° | 80.5 / 91.4 / 88.3 | **55.1** (ss_cold, −40 °C) |
+| int1_settling | `int1_step.settle_ns` | ≤ 18 ns | 9.11 / 14.17 / 16.40 | **18.18** (ss_cold, 125 °C) |
+| ota2_phase_margin | `ota2_loop.pm_deg`, lower of both phases | ≥ 60° | 88.2 / 98.1 / 94.1 | met at all nine |
+| int1_startup | `startup.int1_cm_mv` | ≤ 20 mV | 0.69 / 2.36 / 7.90 | met at all nine |
+| int2_startup | `startup.int2_cm_mv` | ≤ 20 mV | 1.34 / 1.53 / 7.00 | **38.6** (ss_cold, −40 °C) |
+| slice_offset | `slice_offset.offset_mv`, sigma of 30 seeds | ≤ 5 mV | 2.27 | tt only (the row sets 30 samples at tt) |
+| dac_timing | `dac_timing.w_error_uv` | ±50 µV | −0.18 to 0.32 (0.5 mV past the trip point) | ss_cold −0.51 to 0.11; ff_hot −0.04 to 0.01 |
+| strobe_margin | `clocks.strobe_phi2d_ns` | ≥ 3 ns | 3.50 to 4.08 (2026-12-19) | ss_cold 3.94; ff_hot 3.50 |
+
+The ideal loop (`ideal_range`, no corner) converts to within 92.4 LSB14 over ±1.0 FS against a
+row of 2 LSB14: it overflows from 0.98 FS (doc/design_review.rst, C4).
+
+Bold figures miss; each stands in `signoff/pending` with its reason.
 
 ## 3 Use
 
@@ -63,7 +108,7 @@ CI runs `.ci/run`, which calls `make test` on a clean clone.
 | `spice/` | the levels above the leaves, hand-written subcircuits |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks, one for each bench |
-| `rowan_tally/` | the ideal loop, the word, and the command benches (`levels`, `overload`, `range`) |
+| `rowan_tally/` | the ideal loop, the word, and the command benches (`levels`, `overload`, `flash_codes`, `range`) |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | unit tests, the word test in Icarus, and their inputs in `tests/cases/` |
 | `doc/` | the design review and the record of design failures |
