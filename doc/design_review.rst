@@ -110,8 +110,9 @@ run that shows it, and the table gives the result.
      - Already handled by the slice design: a slice samples VCM and the resting reference
        lines in phase 2 and applies its thresholds only in phase 1, so UP is needed from
        phase 1 of cycle 23, one edge after the decision.
-     - Row ``flash_codes``: its ``up`` and ``down`` modes set UP as the controller does
-       in cycle 23 and read the slices in the phase 1 that follows.
+     - Row ``flash_codes`` checks the shifted thresholds with UP held high and low. The
+       timing of UP in cycles 22 and 23 runs on transistors only in a frame that ends with
+       c = 0 or 7, which no level does yet (C1).
    * - C3
      - Both phase-margin benches measured only the integrating phase, where beta/C is about
        half of that in the other phase.
