@@ -195,3 +195,10 @@ its cause and the fix now in the design or the benches.
    ``{vddd}`` cannot be read inside ``.control``, and ``>`` in a ``let`` expression is
    taken as output redirection. The benches pass such values with ``.csparam`` and use
    ``gt``.
+
+5.3 A row on a deck without vdd
+   The clean-clone CI run of this configuration stopped the sign-off step with a
+   configuration error: the row ``strobe_margin`` reads the clocks deck, which feeds the
+   clock generator and switch driver from ``{vddd}`` alone and never uses ``{vdd}``, and
+   signoff asks for that to be said in the row. The row now gives it as its reason. The
+   CI run after this change has not been made yet.
