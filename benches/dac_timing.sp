@@ -83,9 +83,9 @@ xloadn   wn       0  cap_cmim w=18u l=18u m=2
 * Runs
 * ==============================================================================
 
-* The slice's own trip point is found first, by bisection over 12 runs from
-* -8 mV to +8 mV at y, so that 0.5 mV past it is a slow decision at every
-* corner: the slice's offset may exceed 0.5 mV. The latch holds each decision
+* The slice's own trip point is found first, by bisection over 8 runs from
+* -8 mV to +8 mV at y (to 62.5 uV), so that 0.5 mV past it is a slow decision
+* at every corner: the slice's offset may exceed 0.5 mV. The latch holds each decision
 * to the end of the cycle, where it is read. Then the DAC runs on a decision
 * 0.5 mV past the trip point and on one 50 mV past it. The second phase 2 ends
 * at about 104.6 ns; w is read just before.
@@ -95,7 +95,7 @@ xloadn   wn       0  cap_cmim w=18u l=18u m=2
 save wp wn t4 strobe dac_phi2d
 let low = -8m
 let high = 8m
-repeat 12
+repeat 8
   let middle = (low + high) / 2
   alterparam overdrive = $&middle
   reset

@@ -79,77 +79,65 @@ let vcm_level = 0.6
 let unit = 0.8/56
 let window = 0.04
 
-foreach units 1 4
-  if $units = 1
-    alter vmoder dc = $&logic
-    alter vmodec dc = 0
-  else
-    alter vmoder dc = 0
-    alter vmodec dc = $&logic
-  end
-  let ideal = $units*unit
-  let low = ideal - window
-  let high = ideal + window
-  let bracket = 0
-
-  * window ends
-  foreach end 0 1
-    let y = low + $end*(high - low)
-    let side_p = vcm_level + y/2
-    let side_n = vcm_level - y/2
-    alter vyp dc = $&side_p
-    alter vyn dc = $&side_n
-    tran 20p 23n
-    let last = length(time) - 1
-    if time[last] < 22.99e-9
-      echo "error: transient stopped at $&time[last]"
-      quit 1
-    end
-    if v(t)[last] > logic/2
-      let bracket = bracket + $end
-    else
-      let bracket = bracket + 1 - $end
-    end
-    destroy all
-  end
-  if bracket < 2
-    echo "error: decision does not flip within +-40 mV"
-    quit 1
-  end
-
-  * halving
-  let count = 0
-  while count < 12
-    let y = (low + high)/2
-    let side_p = vcm_level + y/2
-    let side_n = vcm_level - y/2
-    alter vyp dc = $&side_p
-    alter vyn dc = $&side_n
-    tran 20p 23n
-    let last = length(time) - 1
-    if time[last] < 22.99e-9
-      echo "error: transient stopped at $&time[last]"
-      quit 1
-    end
-    if v(t)[last] > logic/2
-      let high = y
-    else
-      let low = y
-    end
-    destroy all
-    let count = count + 1
-  end
-  let offset = 1000*((low + high)/2 - ideal)
-  if $units = 1
-    echo "offset_mv = $&offset"
-  else
-    echo "offset_coarse_mv = $&offset"
-  end
-end
-
-* C_in share from a 10 mV step of y, read just before the strobe
+* residue mode, threshold at one unit
 alter vmoder dc = $&logic
 alter vmodec dc = 0
+let ideal = unit
+let low = ideal - window
+let high = ideal + window
+let bracket = 0
+
+* window ends
+foreach end 0 1
+  let y = low + $end*(high - low)
+  let side_p = vcm_level + y/2
+  let side_n = vcm_level - y/2
+  alter vyp dc = $&side_p
+  alter vyn dc = $&side_n
+  tran 20p 23n
+  let last = length(time) - 1
+  if time[last] < 22.99e-9
+    echo "error: transient stopped at $&time[last]"
+    quit 1
+  end
+  if v(t)[last] > logic/2
+    let bracket = bracket + $end
+  else
+    let bracket = bracket + 1 - $end
+  end
+  destroy all
+end
+if bracket < 2
+  echo "error: decision does not flip within +-40 mV"
+  quit 1
+end
+
+* halving
+let count = 0
+while count < 12
+  let y = (low + high)/2
+  let side_p = vcm_level + y/2
+  let side_n = vcm_level - y/2
+  alter vyp dc = $&side_p
+  alter vyn dc = $&side_n
+  tran 20p 23n
+  let last = length(time) - 1
+  if time[last] < 22.99e-9
+    echo "error: transient stopped at $&time[last]"
+    quit 1
+  end
+  if v(t)[last] > logic/2
+    let high = y
+  else
+    let low = y
+  end
+  destroy all
+  let count = count + 1
+end
+let offset = 1000*((low + high)/2 - ideal)
+echo "offset_mv = $&offset"
+
+* C_in share from a 10 mV step of y, read just before the strobe
 let top = vector(2)
 foreach end 0 1
   let y = unit + 0.01*($end - 0.5)

@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------------------
-# overload.py    over-range frame between two mid-scale frames
+# overload.py    over-range frame and the mid-scale frame after it
 # ------------------------------------------------------------------------------
-"""Converts a mid-scale level, 1.05 FS, then the same mid-scale level again.
+"""Converts a mid-scale level from reset, and 1.05 FS followed by the same level.
 
-OVR must be set in the overload frame alone, and the third code must equal
-the first: nothing of the overload is remembered.
+Two runs side by side: the mid-scale level alone, and the overload frame
+followed by the mid-scale frame. OVR must be set in the overload frame alone,
+and the mid-scale code after the overload must equal the one from reset:
+nothing of the overload is remembered.
 """
 
 import os
@@ -33,23 +35,32 @@ def main():
     environment = os.environ
     vdd = float(environment["SIGNOFF_VDD"])
     vddd = float(environment.get("SIGNOFF_VDDD", vdd))
-    folder = Path(environment["SIGNOFF_DIR"]) / "run"
-    folder.mkdir(parents=True, exist_ok=True)
+    base = Path(environment["SIGNOFF_DIR"])
     middle = levels.bench_levels()[4]
-    inputs = [middle, OVERLOAD, middle]
+    runs = {"reference": [middle], "overload": [OVERLOAD, middle]}
 
-    levels.spiceinit(folder)
-    (folder / "run.sp").write_text(levels.deck(inputs, environment["SIGNOFF_HEADER"],
-                                               environment["SIGNOFF_NETLIST"], vdd, vddd))
-    status, seconds = levels.simulate(folder)
-    if status != 0:
-        print(f"ngspice failed in {folder}", file=sys.stderr)
+    folders = {}
+    for name, inputs in runs.items():
+        folder = base / name
+        folder.mkdir(parents=True, exist_ok=True)
+        levels.spiceinit(folder)
+        (folder / "run.sp").write_text(levels.deck(inputs, environment["SIGNOFF_HEADER"],
+                                                   environment["SIGNOFF_NETLIST"], vdd, vddd))
+        folders[name] = folder
+
+    timed = dict(zip(folders, levels.simulate_all(list(folders.values()))))
+    failed = [str(folders[name]) for name, (status, _) in timed.items() if status != 0]
+    if failed:
+        print(f"ngspice failed in {', '.join(failed)}", file=sys.stderr)
         return 1
 
-    results, _ = levels.read_run(folder, vddd, frames=len(inputs))
+    results = []
+    for name, inputs in runs.items():
+        frames, _ = levels.read_run(folders[name], vddd, frames=len(inputs))
+        results += frames
     for name, value in figures(results).items():
         print(f"{name} = {value}")
-    print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_s = {max(seconds for _, seconds in timed.values()):.1f}")
     return 0
 
 
