@@ -49,8 +49,9 @@ severity, the fix and the run that covers it here. A run named as pending in
      - blocks code rows in mismatch runs
      - A second decision against thresholds shifted by four units; OVR beyond it.
      - Rows ``overload_flag``, ``overload_clear`` and ``overload_recovery`` (a 1.05 FS
-       frame between two mid-scale frames, every corner); the recovery row misses by one
-       count at tt and stands in ``signoff/pending``. The model sweep waits for the
+       frame followed by a mid-scale frame, against the same level from reset, every
+       corner); the recovery row misses by one count at tt and stands in
+       ``signoff/pending``. The model sweep waits for the
        model.
    * - R5
      - DAC unit mismatch leaves the fixed-seed SNDR row to chance.
@@ -71,7 +72,8 @@ severity, the fix and the run that covers it here. A run named as pending in
      - Nine frames of the whole circuit would take 26 to 55 minutes a corner.
      - blocks the CI time aim
      - Four two-frame runs side by side, few clock-generator stages, few saved nodes.
-     - ``levels`` prints the CPU seconds of its slowest run.
+     - ``levels`` prints the CPU seconds of its slowest run. A run takes 1500 to 2000 s
+       against 12 minutes, so the budget is missed and listed (``run_time``).
 
 2 Cases from the second review
 ------------------------------

@@ -68,14 +68,17 @@ its cause and the fix now in the design or the benches.
 
 1.8 Mid-scale word off after an overload frame (open)
    The overload bench converts a mid-scale level, 1.05 FS, then the mid-scale level
-   again. At ff_hot the two mid-scale words are equal. At tt the second gave K = 3323
+   again (since 5.4 in two runs: the level from reset, and the overload frame followed
+   by the level). At ff_hot the two mid-scale words are equal. At tt the second gave K = 3323
    (DOUT 1057) against 3322 (DOUT 1055); its decisions part from the first frame's in
    cycle 3, so some node still differs at the start of that frame. At ss_cold the frame
    after the overload starts with coarse counts 7, 7, 4, 1 and gives DOUT 1698 against
    1060: the integrators, driven into their rails through the overload frame, are far
    from their reset state after the one reset cycle. Their reset switches are the
    transmission gates of failure 2.7, which are 35 to 59 kohm at ss_cold. The row
-   ``overload_recovery`` stands in ``signoff/pending``.
+   ``overload_recovery`` stands in ``signoff/pending``. These words are from the
+   three-frame runs of 2026-12-20; the two runs side by side give 2, 633 and 0 LSB14 at
+   tt, ss_cold and ff_hot.
 
 2 First integrator and OTA
 --------------------------
@@ -200,5 +203,31 @@ its cause and the fix now in the design or the benches.
    The clean-clone CI run of this configuration stopped the sign-off step with a
    configuration error: the row ``strobe_margin`` reads the clocks deck, which feeds the
    clock generator and switch driver from ``{vddd}`` alone and never uses ``{vdd}``, and
-   signoff asks for that to be said in the row. The row now gives it as its reason. The
-   CI run after this change has not been made yet.
+   signoff asks for that to be said in the row. The row now gives it as its reason.
+
+5.4 CI past its time limit
+   The CI run after 5.3 stopped at CI's limit of 7200 s, and the sign-off step of the
+   run before had taken 7676 s. Its simulations need about 48,000 CPU seconds, half of
+   them in the twelve two-frame ``levels`` runs, and the three-frame ``overload`` run
+   started only when the first benches had finished, then ran alone for about
+   45 minutes. A profile of the first ten cycles of a two-frame run (``.option acct``,
+   tt, one core) gave 290 s, 86 % of it in device evaluation, at 6484 time points that
+   crowd within 3 ns of the clock edges. A two-frame run so takes about 1500 s of one
+   core, where the plan allows 12 minutes.
+
+   Looser tolerances were tried on those ten cycles and in full runs at the three
+   corners. reltol 1e-3 took 0.46 of the CPU, but 8 of 12 full runs stopped on
+   "timestep too small", one of them twice at 3.8 ns. A truncation-error factor (xtrtol)
+   of 50 took 0.62 of the CPU with w and y within 13 uV of the run at 7, but 7 of
+   18 full runs stopped on the time step, all between 22.3 and 23.1 ns after a rising
+   clock edge, near the end of phi2d, 3.5 to 4 ns after the strobe, where the stop of
+   1.7 also fell. Rerunning those at 7 costs
+   more than the factor saves, so neither was kept, and the cause of the stops at that
+   edge is not yet found.
+
+   What was changed instead: ``overload`` runs its reference frame and the overload pair
+   side by side and is listed right after ``levels``, so its longest run is two frames
+   and starts with the others. The trip-point search of ``dac_timing`` takes 8 halvings
+   (62.5 uV) instead of 12, and ``slice_offset`` searches the residue threshold alone,
+   the one that its row reads. The coarse-mode offset is no longer printed. The time
+   budget of the plan stays unmet and is listed in ``signoff/pending``.

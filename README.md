@@ -39,7 +39,8 @@ no layout yet). Each figure names the run that made it: `signoff sim signoff/row
 ### 2.1 Whole converter
 
 From `signoff sim signoff/rowan_tally.toml BENCH --corner CORNER`, one bench at one corner, on
-2026-12-20 (levels: the level set of this release, outer levels at ±0.8923 FS).
+2026-12-20 (levels: the level set of this release, outer levels at ±0.8923 FS; overload: the
+reference frame and the overload pair in two runs side by side).
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -51,20 +52,24 @@ From `signoff sim signoff/rowan_tally.toml BENCH --corner CORNER`, one bench at 
 | — | `levels.cpu_s`, CPU of the slowest two-frame run | — | 1945 s | 1987 s | 1806 s |
 | overload_flag | `overload.overload_ovr` | ≥ 1 | 1 | 1 | 1 |
 | overload_clear | `overload.mid_ovr` | ≤ 0 | 0 | 0 | 0 |
-| overload_recovery | `overload.recovery_lsb` | ≤ 1 LSB14 | **2** | **638** | 0 |
+| overload_recovery | `overload.recovery_lsb` | ≤ 1 LSB14 | **2** | **633** | 0 |
 | flash_codes | `flash_codes.wrong_codes` of 56 | ≤ 0 | 0 (2026-12-19) | **29** | 0 |
 
 All eight levels give exactly their ideal K at tt. At ss_cold the frame that follows a frame near
 full scale converts wrong (doc/failures.rst 1.8), and at every corner the outer levels reach their K
 without the second residue decision (1.6). The CPU times are of runs that shared the eight cores
-with seven to ten other simulations. The whole CI run of the previous commit took 3666 s of wall
-time (that run failed at its sign-off step); the current figure is printed at the end of `.ci/run`.
+with seven to ten other simulations. A profile of the first ten cycles of a two-frame run on one
+core gave 290 s, so a two-frame run takes about 1500 s against the 12 minutes of the plan. The
+sign-off step of the clean-clone CI run of 2026-12-19 took 7676 s, and the CI run after it stopped at
+CI's limit of 7200 s (doc/failures.rst 5.4). The overload bench and the block decks have been made
+shorter since, and `.ci/run` prints its own wall time at the end.
 
 ### 2.2 Blocks
 
 tt from `signoff sim ... --corner tt` on 2026-12-20, at −40, 27 and 125 °C; the worst value over
-tt, ss_cold and ff_hot (nine values) from the CI run of the previous commit, whose circuits are
-unchanged here.
+tt, ss_cold and ff_hot (nine values) from the CI run of 2026-12-19, whose circuits are unchanged
+here. The dac_timing figures at ss_cold and ff_hot come from `signoff sim` runs whose trip-point
+search took 12 halvings, where the bench now takes 8.
 
 | row | figure | limit | tt (−40 / 27 / 125 °C) | worst of nine |
 |---|---|---|---|---|
@@ -74,8 +79,8 @@ unchanged here.
 | ota2_phase_margin | `ota2_loop.pm_deg`, lower of both phases | ≥ 60° | 88.2 / 98.1 / 94.1 | met at all nine |
 | int1_startup | `startup.int1_cm_mv` | ≤ 20 mV | 0.69 / 2.36 / 7.90 | met at all nine |
 | int2_startup | `startup.int2_cm_mv` | ≤ 20 mV | 1.34 / 1.53 / 7.00 | **38.6** (ss_cold, −40 °C) |
-| slice_offset | `slice_offset.offset_mv`, sigma of 30 seeds | ≤ 5 mV | 2.27 | tt only (the row sets 30 samples at tt) |
-| dac_timing | `dac_timing.w_error_uv` | ±50 µV | −0.18 to 0.32 (0.5 mV past the trip point) | ss_cold −0.51 to 0.11; ff_hot −0.04 to 0.01 |
+| slice_offset | `slice_offset.offset_mv`, sigma of 30 seeds | ≤ 5 mV | 2.27 (deck that also searched the coarse threshold; its residue search is unchanged) | tt only (the row sets 30 samples at tt) |
+| dac_timing | `dac_timing.w_error_uv` | ±50 µV | −0.11 to 0.31 (0.5 mV past the trip point) | ss_cold −0.51 to 0.11; ff_hot −0.04 to 0.01 (trip point in 12 halvings) |
 | strobe_margin | `clocks.strobe_phi2d_ns` | ≥ 3 ns | 3.50 to 4.08 (2026-12-19) | ss_cold 3.94; ff_hot 3.50 |
 
 The ideal loop (`ideal_range`, no corner) converts to within 92.4 LSB14 over ±1.0 FS against a
