@@ -231,3 +231,8 @@ its cause and the fix now in the design or the benches.
    (62.5 uV) instead of 12, and ``slice_offset`` searches the residue threshold alone,
    the one that its row reads. The coarse-mode offset is no longer printed. The time
    budget of the plan stays unmet and is listed in ``signoff/pending``.
+
+   In the clean-clone CI run of that change, signoff started the benches in the order
+   of the rows that read them, eight at a time, and ``overload``, whose rows stood last,
+   had not started after an hour. Its rows now come first among the project's rows,
+   then those of ``dac_timing`` and ``flash_codes``.
