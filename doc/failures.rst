@@ -232,7 +232,9 @@ its cause and the fix now in the design or the benches.
    the one that its row reads. The coarse-mode offset is no longer printed. The time
    budget of the plan stays unmet and is listed in ``signoff/pending``.
 
-   In the clean-clone CI run of that change, signoff started the benches in the order
-   of the rows that read them, eight at a time, and ``overload``, whose rows stood last,
-   had not started after an hour. Its rows now come first among the project's rows,
-   then those of ``dac_timing`` and ``flash_codes``.
+   The clean-clone CI run of that change took 7150 s and 47,980 s of CPU. signoff
+   started the benches in the order of the rows that read them, eight at a time, and
+   ``overload``, whose rows stood last, started after about 85 minutes and was the
+   only bench running for the last 25 (a separate start-up run outside CI shared the
+   machine for 7 of them). Its rows now come first among the project's rows, then those of
+   ``dac_timing`` and ``flash_codes``.

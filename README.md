@@ -61,15 +61,16 @@ without the second residue decision (1.6). The CPU times are of runs that shared
 with seven to ten other simulations. A profile of the first ten cycles of a two-frame run on one
 core gave 290 s, so a two-frame run takes about 1500 s against the 12 minutes of the plan. The
 sign-off step of the clean-clone CI run of 2026-12-19 took 7676 s, and the CI run after it stopped at
-CI's limit of 7200 s (doc/failures.rst 5.4). The overload bench and the block decks have been made
-shorter since, and `.ci/run` prints its own wall time at the end.
+CI's limit of 7200 s (doc/failures.rst 5.4). With the overload bench and the block decks made
+shorter, the clean-clone `.ci/run` of commit 1f22386 (2026-12-20, empty HOME) took 7150 s of wall
+time and 47,980 s of CPU, and ended SIGNOFF OPEN. The order of the project's rows has changed since
+to start the overload runs earlier; `.ci/run` prints its own wall time at the end.
 
 ### 2.2 Blocks
 
 tt from `signoff sim ... --corner tt` on 2026-12-20, at −40, 27 and 125 °C; the worst value over
 tt, ss_cold and ff_hot (nine values) from the CI run of 2026-12-19, whose circuits are unchanged
-here. The dac_timing figures at ss_cold and ff_hot come from `signoff sim` runs whose trip-point
-search took 12 halvings, where the bench now takes 8.
+here, but for dac_timing, whose nine values come from the CI run of 1f22386.
 
 | row | figure | limit | tt (−40 / 27 / 125 °C) | worst of nine |
 |---|---|---|---|---|
@@ -80,7 +81,7 @@ search took 12 halvings, where the bench now takes 8.
 | int1_startup | `startup.int1_cm_mv` | ≤ 20 mV | 0.69 / 2.36 / 7.90 | met at all nine |
 | int2_startup | `startup.int2_cm_mv` | ≤ 20 mV | 1.34 / 1.53 / 7.00 | **38.6** (ss_cold, −40 °C) |
 | slice_offset | `slice_offset.offset_mv`, sigma of 30 seeds | ≤ 5 mV | 2.27 (deck that also searched the coarse threshold; its residue search is unchanged) | tt only (the row sets 30 samples at tt) |
-| dac_timing | `dac_timing.w_error_uv` | ±50 µV | −0.11 to 0.31 (0.5 mV past the trip point) | ss_cold −0.51 to 0.11; ff_hot −0.04 to 0.01 (trip point in 12 halvings) |
+| dac_timing | `dac_timing.w_error_uv` | ±50 µV | −0.11 to 0.31 (0.5 mV past the trip point) | met at all nine, −0.11 to 0.59 (CI run of 1f22386) |
 | strobe_margin | `clocks.strobe_phi2d_ns` | ≥ 3 ns | 3.50 to 4.08 (2026-12-19) | ss_cold 3.94; ff_hot 3.50 |
 
 The ideal loop (`ideal_range`, no corner) converts to within 92.4 LSB14 over ±1.0 FS against a
