@@ -38,6 +38,13 @@ all: netlists rtl
 levels: all
 	signoff sim $(SIGNOFF_CONFIG) levels --corner tt
 
+# one level pair under the chosen simulator options and the reference options
+CHECKS := benches/checks.toml
+.PHONY: options-check
+options-check: all
+	signoff sim $(CHECKS) options_check --corner tt --out build/signoff/options_tt
+	signoff sim $(CHECKS) options_check --corner ss_cold --out build/signoff/options_ss_cold
+
 test-python:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 

@@ -242,7 +242,7 @@ xfcn     flashn vcm  phi2d phi2db vdd 0 switch m=4
 save wp wn yp yn vcm
 
 * outputs from the upper rail
-tran 0.05n 1666.8n 0 0.2n uic
+tran 0.05n 1666.8n 0 1n uic
 let cm1 = 1e3 * abs((v(wp) + v(wn)) / 2 - v(vcm))
 let cm2 = 1e3 * abs((v(yp) + v(yn)) / 2 - v(vcm))
 meas tran int1_high find cm1 at=1666.78e-9
@@ -251,7 +251,7 @@ meas tran int2_high find cm2 at=1666.78e-9
 * outputs from ground
 alterparam rail = 0
 reset
-tran 0.05n 1666.8n 0 0.2n uic
+tran 0.05n 1666.8n 0 1n uic
 let cm1 = 1e3 * abs((v(wp) + v(wn)) / 2 - v(vcm))
 let cm2 = 1e3 * abs((v(yp) + v(yn)) / 2 - v(vcm))
 meas tran int1_low find cm1 at=1666.78e-9

@@ -139,3 +139,51 @@ run that shows it, and the table gives the result.
        only while phi2 is low.
      - ``clocks`` and the frame check of the switch driver. The runs with the routed
        controller's delays wait for the controller flow.
+
+3 Findings on the first cut
+---------------------------
+
+The first cut on transistors was reviewed as a whole circuit, with a frame at tt, block
+decks at the slow corners and a profile of the whole-circuit transient. The three findings
+below concern the cost and the completion of the simulations and are closed or measured
+here. The others (D1 to D5, D7, D8) and the later ones on the plan's changes (F2 to F4)
+belong to the corner and range work and are not taken up in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - D6
+     - A 13-cycle window at tt cost 515 CPU-s, 86 % of it device evaluation, and the
+       clean-clone CI took 6326 and 7150 s against a limit of 7200 s.
+     - blocks every landing that adds a bench
+     - The overload pair rides in ``levels`` (five runs a corner instead of six), no run
+       is retried, the simulator options are set once in ``[spice]`` with KLU, and the
+       start-up deck takes a 1 ns step limit. Tolerances that would meet 12 CPU-s a cycle
+       move y by 0.15 to 2 mV against the reference, so they are not used; fewer device
+       evaluations in the flash are the next step.
+     - ``levels.cpu_per_cycle_s`` at every corner and each bench's CPU in the README,
+       from the clean-clone CI run. The budget is missed and stands as ``run_time`` in
+       ``signoff/pending``.
+   * - D9
+     - Two-frame runs under looser tolerances stop with "timestep too small" at phi2d's
+       rise, 1.8 ns after a CLK rise, or inside the supply ramp.
+     - blocks the CI budget
+     - Each stop is a NaN returned by the PSP model for a Newton iterate far outside the
+       rails on a net with only junction capacitance; ngspice then restarts every smaller
+       step from that NaN (``doc/failures.rst`` 1.9). Every net carries at least 1 fF
+       (``cshunt``), and the retry is gone.
+     - Every ``levels`` run at tt, ss_cold and ff_hot in CI completes; ``make
+       options-check`` compares a level pair with the reference options at tt and ss_cold.
+   * - F1
+     - One bootstrap per mid-rail switch would add 35 to 57 % of devices and break the
+       CPU budget.
+     - blocks the CI budget
+     - Shared bootstraps, about ten, when the mid-rail switches are built; not built yet.
+     - The device count (1047 PSP devices, 223 MIM capacitors) and ``levels.cpu_per_cycle_s``
+       at tt and ss_cold before the bootstraps, in the README, to compare them against.

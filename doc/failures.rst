@@ -21,8 +21,8 @@ its cause and the fix now in the design or the benches.
 
 1.2 Twice the time points with the controller in the deck
    Any XSPICE instance makes ngspice lower ``trtol`` from 7 to 1, which about doubled
-   the time points of the whole-circuit run. The levels bench sets ``xtrtol=7``, which
-   keeps the usual truncation tolerance, and limits the step to 1 ns instead of the
+   the time points of the whole-circuit run. ``xtrtol=7`` in ``[spice]`` keeps the usual
+   truncation tolerance, and the levels deck limits the step to 1 ns instead of the
    0.1 ns that the print step set.
 
 1.3 Controller frames of 22 and 18 cycles in the whole-circuit run
@@ -61,10 +61,9 @@ its cause and the fix now in the design or the benches.
 1.7 Timestep too small at ss_cold in the last cycle of a frame
    One of the four levels runs at ss_cold stopped with "timestep too small" at 2.127 us,
    3.7 ns after the CLK fall of the last cycle of its second frame; the other three
-   finished. The same deck with the step limit lowered from 1 ns to 0.9 ns ran through.
-   A run that stops so is now run once more with the 0.9 ns limit; its first log is kept
-   as ``ngspice_first.log``, the bench prints ``retried_runs``, and a second failure
-   stands.
+   finished. The same deck with the step limit lowered from 1 ns to 0.9 ns ran through,
+   and for a time such a run was run once more with that limit. The retry hid the cause
+   (1.9) and is gone: a run that stops is a failed bench.
 
 1.8 Mid-scale word off after an overload frame (open)
    The overload bench converts a mid-scale level, 1.05 FS, then the mid-scale level
@@ -79,6 +78,37 @@ its cause and the fix now in the design or the benches.
    ``overload_recovery`` stands in ``signoff/pending``. These words are from the
    three-frame runs of 2026-12-20; the two runs side by side give 2, 633 and 0 LSB14 at
    tt, ss_cold and ff_hot.
+
+1.9 Every time-step stop is a NaN from the transistor model
+   Under looser options the levels runs stopped with "timestep too small ... cause
+   unrecorded", mostly 22.5 to 23.8 ns after a CLK rise, at phi2d's rise, some 1.8 ns
+   after it and some inside the supply ramp. Short decks that stop early reproduce it:
+   gear with reltol 1e-3 and KLU at ss_cold (first level pair, 189.33 ns, 1.8 ns after a
+   CLK rise),
+   trap with reltol 1e-3 at ss_cold (2.89 ns) and trap with reltol 1e-4 at tt
+   (293.46 ns). With ``set ngdebug`` each run reports node ``vdd`` as NaN on every try.
+   Run under gdb with the invalid-operation trap unmasked, each stops inside the PSP
+   model's evaluation, on devices of the flash: the NMOS of the unloaded QB inverter of
+   slice 6's SR latch, the NMOS beside the stack node of the same latch's reset NAND,
+   slice 6's PMOS that resets a threshold plate to VCM, and NMOS and PMOS of the
+   reference-line drivers and decoders. Once OTA2's output PMOS was named.
+
+   The cause is a Newton iterate far outside the rails on a net that has only a
+   femtofarad or so of junction capacitance, such as a node between two series devices
+   or an output that drives nothing, when a large step crosses an edge that switches many
+   gates. The PSP model then returns NaN. ngspice's OSDI interface starts each device
+   from the last iterate, not from a prediction as its own models do, so every smaller
+   step starts from the NaN and fails too, and no tolerance or iteration limit moves the
+   stop. Nets of a real layout carry wire capacitance, and the schematic had none on these.
+
+   Every net now carries at least 1 fF to ground (``cshunt=1e-15`` in ``[spice]``, so in
+   every bench), the estimated wire load of the smallest nets. Gear with reltol 1e-3,
+   ``xtrtol=3`` and KLU stopped in three of the first three levels runs at ss_cold
+   without it and finished all seven runs (five at ss_cold, two at tt) with it, with the
+   same K. With ``xtrtol=7`` and reltol 1e-3 it still stopped in two of five runs at
+   ss_cold (6.27 ns, 83.4 ns), so the load makes a stop rarer, not impossible, and the
+   step size still counts. The chosen options keep the reference tolerances
+   (section 5.5).
 
 2 First integrator and OTA
 --------------------------
@@ -238,3 +268,28 @@ its cause and the fix now in the design or the benches.
    only bench running for the last 25 (a separate start-up run outside CI shared the
    machine for 7 of them). Its rows now come first among the project's rows, then those of
    ``dac_timing`` and ``flash_codes``.
+
+5.5 Tolerances that meet the CPU budget move y
+   With the wire load of 1.9 in place, the first level pair was converted at tt and
+   ss_cold under several options and compared at every phase end with the reference
+   (gear, reltol 1e-4, ``xtrtol=7``, the same wire load). The table gives the largest
+   differences of w and y and the CPU of each two-frame run, with eight runs sharing the
+   eight cores. Every run gave the same K.
+
+   ====================================  ===============  ===============  ===================
+   options                               w, tt / ss_cold  y, tt / ss_cold  CPU-s, tt / ss_cold
+   ====================================  ===============  ===============  ===================
+   reference with KLU                    0.6 / 1.9 uV     3.6 / 14.6 uV    895 / 974
+   gear, reltol 2e-4, ``xtrtol=7``, KLU  24 / 133 uV      148 / 789 uV     737 / 770
+   gear, reltol 1e-3, ``xtrtol=3``, KLU  93 / 315 uV      562 / 2051 uV    561 / 573
+   ====================================  ===============  ===============  ===================
+
+   Without the wire load in either run, gear with reltol 1e-3 and trtol 1 came within 11 / 49 uV of w
+   and 52 / 296 uV of y of the reference and took 721 / 778 CPU-s. The differences grow
+   through each frame: w drifts by about 1 uV a cycle and y, which integrates w twice,
+   follows. At ss_cold y is still moving at the phase ends, so a small shift of an edge
+   shows there as well. Against a residue step of 14.3 mV at y, 2 mV would let a residue
+   count part from the reference. The benches therefore keep the reference tolerances
+   with KLU, which takes about 17 to 18 CPU-s a simulated cycle against the 12 of the
+   plan, and the budget stands in ``signoff/pending`` as ``run_time``. Fewer device
+   evaluations (the flash holds 532 of the 1047 PSP devices) are the remaining way to it.

@@ -1,7 +1,11 @@
 # ------------------------------------------------------------------------------
 # levels.py    eight-level bench of the whole converter
 # ------------------------------------------------------------------------------
-"""Runs four two-frame simulations side by side and prints the bench figures.
+"""Runs five two-frame simulations side by side and prints the bench figures.
+
+Four runs convert the eight levels in pairs. The fifth converts 1.05 FS and
+then the level that the fourth run converts from reset, for the overload
+figures. A run that ngspice stops is a failed bench: nothing is retried.
 
 Started by signoff as a command bench, from the project's root, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD set.
@@ -77,6 +81,19 @@ def pairs(levels):
     return [(levels[n], levels[n + half]) for n in range(half)]
 
 
+OVERLOAD = 1.05 * loop.FULL_SCALE
+
+
+def runs(levels):
+    """The level pairs, then 1.05 FS followed by the first level of the last pair.
+
+    That level is the one nearest mid-scale that a pair converts from reset,
+    so its two words must agree.
+    """
+    level_runs = pairs(levels)
+    return level_runs + [(OVERLOAD, level_runs[-1][0])]
+
+
 # ==============================================================================
 # Deck
 # ==============================================================================
@@ -85,9 +102,14 @@ def edges_for(frames):
     return RESET_CYCLES + frames * frame.FRAME + 1
 
 
-def deck(inputs, header, netlist, vdd, vddd):
-    """One simulation converting the inputs (volts) in successive frames."""
-    stop = (edges_for(len(inputs)) + 0.6) * PERIOD
+def deck(inputs, header, netlist, vdd, vddd, cycles=None, probes=()):
+    """One simulation converting the inputs (volts) in successive frames.
+
+    cycles ends the run after that many clock periods, and probes are more
+    vectors to save and write, such as v(xmodulator.wp).
+    """
+    stop = (cycles if cycles is not None else edges_for(len(inputs)) + 0.6) * PERIOD
+    extra = " ".join(probes)
     includes = "\n".join(f".include {ROOT / 'spice' / name}.spice" for name in SPICE_LEVELS)
     controller = ROOT / "build" / "rtl" / "controller_cosim.vvp"
 
@@ -153,16 +175,15 @@ Acontrols [rst_d pre_d ffo_d hold_d res_d shift_d up_d {' '.join(d + '_d' for d 
 {chr(10).join(f"R{name} {name}_a {name} 1k" for name in CONTROLS)}
 
 .save v(clk) {' '.join(f'v({t})' for t in THERMO)} v(rst) {' '.join(f'v({d})' for d in DOUT)}
-+ v(valid) v(ovr) {' '.join(f'i(V{s})' for s in SUPPLIES)} i(Vvdd) i(Iibias)
-* XSPICE devices make ngspice drop trtol to 1, which doubles the time points
-.option xtrtol=7
++ v(valid) v(ovr) {' '.join(f'i(V{s})' for s in SUPPLIES)} i(Iibias) {extra}
 .tran 1n {stop} 0 1n uic
 .control
 run
+rusage totiter accept rejected
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) {' '.join(f'v({t})' for t in THERMO)} v(rst) {' '.join(f'v({d})' for d in DOUT)} v(valid) v(ovr)
-{_power_measures(vdd, vddd, len(inputs))}
+wrdata waves.txt v(clk) {' '.join(f'v({t})' for t in THERMO)} v(rst) {' '.join(f'v({d})' for d in DOUT)} v(valid) v(ovr) {extra}
+{_power_measures(vdd, vddd, len(inputs)) if cycles is None else ""}
 .endc
 .end
 """
@@ -254,44 +275,7 @@ def spiceinit(folder):
 
 
 def simulate(folder):
-    """Runs ngspice in folder; returns its exit status and CPU seconds.
-
-    A run that stops with "Timestep too small" is run once more with the step
-    limited to RETRY_STEP instead of 1 ns; its first log is kept as
-    ngspice_first.log. A second failure stands.
-    """
-    status, seconds = _ngspice(folder)
-    if status != 0 and "Timestep too small" in (folder / "ngspice.log").read_text():
-        (folder / "ngspice.log").rename(folder / "ngspice_first.log")
-        deck_text = (folder / "run.sp").read_text()
-        (folder / "run.sp").write_text(retry_deck(deck_text))
-        status, more = _ngspice(folder)
-        seconds += more
-    return status, seconds
-
-
-RETRY_STEP = "0.9n"
-
-
-def retry_deck(deck_text):
-    """The same deck with the transient step limit lowered to RETRY_STEP."""
-    lines = deck_text.splitlines()
-    found = [n for n, line in enumerate(lines) if line.startswith(".tran ")]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} .tran lines, 1 expected")
-    words = lines[found[0]].split()
-    if len(words) not in (5, 6) or words[5:] not in ([], ["uic"]):
-        raise ValueError(f"unexpected .tran line: {lines[found[0]]}")
-    words[4] = RETRY_STEP
-    lines[found[0]] = " ".join(words)
-    return "\n".join(lines) + "\n"
-
-
-def retried(folder):
-    return (folder / "ngspice_first.log").exists()
-
-
-def _ngspice(folder):
+    """Runs ngspice in folder; returns its exit status and CPU seconds."""
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
@@ -304,6 +288,45 @@ def simulate_all(folders):
         return list(pool.map(simulate, folders))
 
 
+def stopped(folder):
+    """The reason ngspice gave for ending a run early, or None."""
+    for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
+        if "Timestep too small" in line or "simulation(s) aborted" in line:
+            return line.strip()
+    return None
+
+
+def cycles_of(inputs):
+    return edges_for(len(inputs)) + 0.6
+
+
+def figures(levels, results):
+    """Bench figures from the frames of every run, in the order of runs().
+
+    results holds one (Frame, DOUT, OVR) per frame: the eight levels in pair
+    order, then the overload frame and the level after it.
+    """
+    level_runs = pairs(levels)
+    if len(results) != 2 * len(level_runs) + 2:
+        raise ValueError(f"{len(results)} frames, {2 * len(level_runs) + 2} expected")
+    level_frames = results[:-2]
+    applied = [u for pair in level_runs for u in pair]
+    codes = [code for _, code, _ in level_frames]
+    coarse = [(recorded.coarse_k - word.K_OFFSET) / word.K_SPAN * 8192
+              for recorded, _, _ in level_frames]
+    (_, _, overload_ovr), (_, after_code, after_ovr) = results[-2:]
+    _, reference_code, _ = level_frames[-2]
+    return {
+        "inl_lsb": abs(word.worst(word.endpoint_errors(applied, codes))),
+        "error_lsb": abs(word.worst(word.code_errors(applied, codes))),
+        "coarse_error_lsb": abs(word.worst(word.code_errors(applied, coarse))),
+        "second_decisions": sum(recorded.first in (0, 7) for recorded, _, _ in level_frames),
+        "overload_ovr": int(overload_ovr),
+        "mid_ovr": sum(int(ovr) for _, _, ovr in level_frames) + int(after_ovr),
+        "recovery_lsb": abs(after_code - reference_code),
+    }
+
+
 def main():
     environment = os.environ
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
@@ -313,48 +336,43 @@ def main():
     levels = bench_levels()
 
     folders = []
-    for number, (first, second) in enumerate(pairs(levels)):
+    for number, inputs in enumerate(runs(levels)):
         folder = base / f"run{number}"
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
-        (folder / "run.sp").write_text(deck([first, second], header, netlist, vdd, vddd))
-        folders.append((folder, first, second))
+        (folder / "run.sp").write_text(deck(list(inputs), header, netlist, vdd, vddd))
+        folders.append((folder, inputs))
 
-    timed = simulate_all([folder for folder, _, _ in folders])
-    failed = [str(folder) for (folder, _, _), (status, _) in zip(folders, timed) if status != 0]
+    timed = simulate_all([folder for folder, _ in folders])
+    failed = [f"{folder}: {stopped(folder) or f'exit {status}'}"
+              for (folder, _), (status, _) in zip(folders, timed) if status != 0 or stopped(folder)]
     if failed:
-        print(f"ngspice failed in {', '.join(failed)}", file=sys.stderr)
+        print("ngspice failed in " + "; ".join(failed), file=sys.stderr)
         return 1
 
-    applied, codes, coarse, powers = [], [], [], []
-    second_decisions = 0
-    for (folder, first, second), (_, seconds) in zip(folders, timed):
-        results, power = read_run(folder, vddd)
+    results, powers = [], []
+    for number, ((folder, inputs), (_, seconds)) in enumerate(zip(folders, timed)):
+        frames, power = read_run(folder, vddd)
         powers.append(power)
-        for u, (recorded, code, ovr) in zip([first, second], results):
-            applied.append(u)
-            codes.append(code)
-            coarse.append((recorded.coarse_k - word.K_OFFSET) / word.K_SPAN * 8192)
-            number = len(applied)
-            print(f"level{number}_u_v = {u:.6f}")
-            print(f"level{number}_k = {recorded.k}")
-            print(f"level{number}_ideal_k = {loop.convert(u).k}")
-            print(f"level{number}_dout = {code}")
-            print(f"level{number}_first = {recorded.first}")
-            print(f"level{number}_second = {recorded.second}")
-            print(f"level{number}_ovr = {int(ovr)}")
-            second_decisions += recorded.first in (0, 7)
+        print(f"run{number}_cpu_s = {seconds:.1f}")
+        for u, (recorded, code, ovr) in zip(inputs, frames):
+            results.append((recorded, code, ovr))
+            tag = f"frame{len(results)}"
+            print(f"{tag}_u_v = {u:.6f}")
+            print(f"{tag}_k = {recorded.k}")
+            print(f"{tag}_ideal_k = {loop.convert(u).k}")
+            print(f"{tag}_dout = {code}")
+            print(f"{tag}_first = {recorded.first}")
+            print(f"{tag}_second = {recorded.second}")
+            print(f"{tag}_ovr = {int(ovr)}")
 
-    fitted = word.endpoint_errors(applied, codes)
-    before = word.code_errors(applied, codes)
-    coarse_only = word.code_errors(applied, coarse)
-    print(f"inl_lsb = {abs(word.worst(fitted)):.3f}")
-    print(f"error_lsb = {abs(word.worst(before)):.3f}")
-    print(f"coarse_error_lsb = {abs(word.worst(coarse_only)):.3f}")
-    print(f"second_decisions = {second_decisions}")
-    print(f"power_mw = {1e3 * sum(powers) / len(powers):.4f}")
+    for name, value in figures(levels, results).items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    level_powers = powers[:len(pairs(levels))]
+    print(f"power_mw = {1e3 * sum(level_powers) / len(level_powers):.4f}")
     print(f"cpu_s = {max(seconds for _, seconds in timed):.1f}")
-    print(f"retried_runs = {sum(retried(folder) for folder, _, _ in folders)}")
+    cycles = sum(cycles_of(inputs) for _, inputs in folders)
+    print(f"cpu_per_cycle_s = {sum(seconds for _, seconds in timed) / cycles:.2f}")
     return 0
 
 

@@ -105,36 +105,104 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(levels.decision_margin(0.0), 0.0, places=12)
         self.assertGreater(levels.decision_margin(0.5 * loop.DELTA), 0.0)
 
-    def test_retry_deck_lowers_step(self):
-        deck = "* title\n.tran 1n 2.19e-06 0 1n uic\n.end\n"
-        self.assertIn(".tran 1n 2.19e-06 0 0.9n uic", levels.retry_deck(deck))
-
-    def test_retry_deck_needs_one_tran(self):
-        with self.assertRaises(ValueError):
-            levels.retry_deck("* title\n.end\n")
-        with self.assertRaises(ValueError):
-            levels.retry_deck("* title\n.tran 1n 2u\n.end\n")
-
     def test_pairs_far_apart(self):
         for first, second in levels.pairs(levels.bench_levels()):
             self.assertGreater(abs(second - first), 0.5 * loop.FULL_SCALE)
 
 
-class Overload(unittest.TestCase):
+class Figures(unittest.TestCase):
+    """Figures from frames given as (Frame, DOUT, OVR), in run order."""
 
-    def test_figures(self):
-        from rowan_tally import overload
-        frames = [(None, 1055, False), (None, 8191, True), (None, 1057, False)]
-        result = overload.figures(frames)
+    def setUp(self):
+        self.levels = levels.bench_levels()
+        self.applied = [u for pair in levels.runs(self.levels) for u in pair]
+
+    def frames(self, slip=None, ovr=None):
+        results = []
+        for number, u in enumerate(self.applied):
+            conversion = loop.convert(u)
+            recorded = frame.word(conversion.counts, conversion.first,
+                                  conversion.second if conversion.second is not None else 2)
+            code = word.dout_from_k(recorded.k) + (slip or {}).get(number, 0)
+            results.append((recorded, code, (ovr or {}).get(number, recorded.ovr)))
+        return results
+
+    def test_ideal_frames(self):
+        result = levels.figures(self.levels, self.frames())
         self.assertEqual(result["overload_ovr"], 1)
         self.assertEqual(result["mid_ovr"], 0)
+        self.assertEqual(result["recovery_lsb"], 0)
+        self.assertLess(result["inl_lsb"], 3)
+        self.assertGreaterEqual(result["second_decisions"], 2)
+
+    def test_recovery_either_way(self):
+        after = len(self.applied) - 1
+        for slip in (3, -3):
+            result = levels.figures(self.levels, self.frames(slip={after: slip}))
+            self.assertEqual(result["recovery_lsb"], 3)
+
+    def test_recovery_against_the_frame_from_reset(self):
+        # the reference is the first frame of the last pair, which starts from reset
+        reference = 2 * (len(self.levels) // 2 - 1)
+        self.assertEqual(self.applied[reference], self.applied[-1])
+        result = levels.figures(self.levels, self.frames(slip={reference: 2}))
         self.assertEqual(result["recovery_lsb"], 2)
-        self.assertEqual(overload.figures(list(reversed(frames)))["recovery_lsb"], 2)
+
+    def test_overload_flag_missed(self):
+        result = levels.figures(self.levels, self.frames(ovr={len(self.applied) - 2: False}))
+        self.assertEqual(result["overload_ovr"], 0)
+
+    def test_flag_inside_the_range(self):
+        result = levels.figures(self.levels, self.frames(ovr={0: True, len(self.applied) - 1: True}))
+        self.assertEqual(result["mid_ovr"], 2)
 
     def test_missing_frame(self):
-        from rowan_tally import overload
         with self.assertRaises(ValueError):
-            overload.figures([(None, 1, False), (None, 2, True)])
+            levels.figures(self.levels, self.frames()[:-1])
+
+
+class Stops(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def test_timestep_stop_found(self):
+        (self.folder / "ngspice.log").write_text(
+            "doAnalyses: TRAN:  Timestep too small; time = 1.89328e-07, timestep = 1.25e-21: cause unrecorded.\n"
+            "run simulation(s) aborted\n")
+        self.assertIn("1.89328e-07", levels.stopped(self.folder))
+
+    def test_finished_run(self):
+        (self.folder / "ngspice.log").write_text("power_w = 0.0015\n")
+        self.assertIsNone(levels.stopped(self.folder))
+
+    def test_missing_log(self):
+        with self.assertRaises(OSError):
+            levels.stopped(self.folder)
+
+
+class Runs(unittest.TestCase):
+
+    def test_overload_run_last(self):
+        chosen = levels.bench_levels()
+        runs = levels.runs(chosen)
+        self.assertEqual(len(runs), 5)
+        self.assertAlmostEqual(runs[-1][0], 1.05 * loop.FULL_SCALE)
+        nearest = min(chosen, key=abs)
+        self.assertEqual(runs[-1][1], nearest)
+        self.assertEqual(runs[-2][0], nearest)
+
+    def test_deck_options_from_header_alone(self):
+        deck = levels.deck([0.1, -0.1], "header.spice", "cells.spice", 1.2, 1.2)
+        self.assertNotIn(".option", deck.lower())
+        self.assertIn(".include header.spice", deck)
+
+    def test_deck_cut_short_with_probes(self):
+        deck = levels.deck([0.1], "header.spice", "cells.spice", 1.2, 1.2, cycles=13,
+                           probes=["v(xmodulator.wp)"])
+        self.assertIn(f".tran 1n {13 * levels.PERIOD}", deck)
+        self.assertIn("v(xmodulator.wp)", deck)
+        self.assertNotIn("power_w", deck)
 
 
 if __name__ == "__main__":

@@ -96,14 +96,15 @@ ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make and Python 3.11,
 kit under `PDK_ROOT` (default `/opt/pdk`). Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. OPEN means that every failing item stands in `signoff/pending` with its reason.
 
-Two commands do the work:
+The commands below do the work.
 
 | command | what it does |
 |---|---|
-| `make levels` | netlists the schematics, builds the controller for d_cosim and converts the eight levels at the typical corner (about half an hour on four cores) |
+| `make levels` | netlists the schematics, builds the controller for d_cosim and converts the eight levels and the overload pair at the typical corner (five two-frame runs side by side) |
 | `make test` | builds everything, runs the unit tests and the controller's word test, prints `signoff/pending` and runs `signoff run signoff/rowan_tally.toml` |
+| `make options-check` | converts the first level pair at tt and at ss_cold under the options of `[spice]` and under the reference options, and compares w, y and the codes |
 
-CI runs `.ci/run`, which calls `make test` on a clean clone.
+CI runs `.ci/run`, which calls `make test` on a clean clone and prints its wall time and CPU.
 
 ## 4 Layout of the project
 
@@ -113,8 +114,8 @@ CI runs `.ci/run`, which calls `make test` on a clean clone.
 | `tools/` | the generators of the leaf schematics (`python3 tools/cells/NAME.py`) |
 | `spice/` | the levels above the leaves, hand-written subcircuits |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice decks, one for each bench |
-| `rowan_tally/` | the ideal loop, the word, and the command benches (`levels`, `overload`, `flash_codes`, `range`) |
+| `benches/` | ngspice decks, one for each bench, and `checks.toml`, which adds the benches that run outside sign-off |
+| `rowan_tally/` | the ideal loop, the word, and the command benches (`levels`, `flash_codes`, `range`, `options_check`) |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | unit tests, the word test in Icarus, and their inputs in `tests/cases/` |
 | `doc/` | the design review and the record of design failures |
