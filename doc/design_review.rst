@@ -49,10 +49,9 @@ severity, the fix and the run that covers it here. A run named as pending in
      - blocks code rows in mismatch runs
      - A second decision against thresholds shifted by four units; OVR beyond it.
      - Rows ``overload_flag``, ``overload_clear`` and ``overload_recovery`` (a 1.05 FS
-       frame followed by a mid-scale frame, against the same level from reset, every
-       corner); the recovery row misses by one count at tt and stands in
-       ``signoff/pending``. The model sweep waits for the
-       model.
+       frame followed by the level nearest mid-scale, against the same level from reset,
+       in ``levels`` at every corner); the recovery row misses by one count at tt and stands
+       in ``signoff/pending``. The model sweep waits for the model.
    * - R5
      - DAC unit mismatch leaves the fixed-seed SNDR row to chance.
      - degrades margin
@@ -167,19 +166,20 @@ belong to the corner and range work and are not taken up in this table yet.
        start-up deck takes a 1 ns step limit. Tolerances that would meet 12 CPU-s a cycle
        move y by 0.15 to 2 mV against the reference, so they are not used; fewer device
        evaluations in the flash are the next step.
-     - ``levels.cpu_per_cycle_s`` at every corner and each bench's CPU in the README,
-       from the clean-clone CI run. The budget is missed and stands as ``run_time`` in
-       ``signoff/pending``.
+     - ``levels.cpu_per_cycle_s`` at every corner from the clean-clone CI run (17.2 to
+       18.4 CPU-s a cycle, CI 2871 s and 22,365 CPU-s), and each bench's CPU in the
+       README. The budget is missed and stands as ``run_time`` in ``signoff/pending``.
    * - D9
      - Two-frame runs under looser tolerances stop with "timestep too small" at phi2d's
        rise, 1.8 ns after a CLK rise, or inside the supply ramp.
      - blocks the CI budget
-     - Each stop is a NaN returned by the PSP model for a Newton iterate far outside the
-       rails on a net with only junction capacitance; ngspice then restarts every smaller
-       step from that NaN (``doc/failures.rst`` 1.9). Every net carries at least 1 fF
-       (``cshunt``), and the retry is gone.
-     - Every ``levels`` run at tt, ss_cold and ff_hot in CI completes; ``make
-       options-check`` compares a level pair with the reference options at tt and ss_cold.
+     - Each stop is a NaN returned by the PSP model on a device at a net with only junction
+       capacitance, and ngspice then restarts every smaller step from that NaN
+       (``doc/failures.rst`` 1.9). Every net carries at least 1 fF (``cshunt``), and the
+       retry is gone.
+     - All fifteen ``levels`` runs at tt, ss_cold and ff_hot of the CI run completed;
+       ``make options-check`` (a level pair against the reference options at tt and
+       ss_cold) passes with 0.6 / 1.9 uV of w and 3.6 / 14.6 uV of y.
    * - F1
      - One bootstrap per mid-rail switch would add 35 to 57 % of devices and break the
        CPU budget.

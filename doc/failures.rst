@@ -56,7 +56,8 @@ its cause and the fix now in the design or the benches.
    runs at least 4.7 % above the ideal loop against the coarse thresholds there. The
    ideal loop with y scaled by 1.04 gives no bin between 0.85 and 0.9 FS whose first
    count stays at 0 or 7. The cause of the excess in y is not yet found; the row
-   ``second_decisions`` stands in ``signoff/pending``.
+   ``second_decisions`` stands in ``signoff/pending``. With the wire load and options of
+   1.9 and 5.5 both outer levels reach c = 0 or 7 at tt, but not at ss_cold and ff_hot.
 
 1.7 Timestep too small at ss_cold in the last cycle of a frame
    One of the four levels runs at ss_cold stopped with "timestep too small" at 2.127 us,
@@ -76,39 +77,50 @@ its cause and the fix now in the design or the benches.
    from their reset state after the one reset cycle. Their reset switches are the
    transmission gates of failure 2.7, which are 35 to 59 kohm at ss_cold. The row
    ``overload_recovery`` stands in ``signoff/pending``. These words are from the
-   three-frame runs of 2026-12-20; the two runs side by side give 2, 633 and 0 LSB14 at
-   tt, ss_cold and ff_hot.
+   three-frame runs of 2026-12-20; the two runs side by side gave 2, 633 and 0 LSB14 at
+   tt, ss_cold and ff_hot. The overload pair now rides in ``levels`` as its fifth run, with
+   the level nearest mid-scale (-0.1027 V) after 1.05 FS, against the fourth run's word of
+   that level from reset. In the CI run of 2026-12-21 that gives 3, 643 and 0 LSB14: at tt
+   K = 2567 against 2566.
 
 1.9 Every time-step stop is a NaN from the transistor model
    Under looser options the levels runs stopped with "timestep too small ... cause
    unrecorded", mostly 22.5 to 23.8 ns after a CLK rise, at phi2d's rise, some 1.8 ns
    after it and some inside the supply ramp. Short decks that stop early reproduce it:
    gear with reltol 1e-3 and KLU at ss_cold (first level pair, 189.33 ns, 1.8 ns after a
-   CLK rise),
-   trap with reltol 1e-3 at ss_cold (2.89 ns) and trap with reltol 1e-4 at tt
+   CLK rise), trap with reltol 1e-3 at ss_cold (2.89 ns) and trap with reltol 1e-4 at tt
    (293.46 ns). With ``set ngdebug`` each run reports node ``vdd`` as NaN on every try.
    Run under gdb with the invalid-operation trap unmasked, each stops inside the PSP
    model's evaluation, on devices of the flash: the NMOS of the unloaded QB inverter of
    slice 6's SR latch, the NMOS beside the stack node of the same latch's reset NAND,
    slice 6's PMOS that resets a threshold plate to VCM, and NMOS and PMOS of the
-   reference-line drivers and decoders. Once OTA2's output PMOS was named.
+   reference-line drivers and decoders. One later stop named OTA2's output PMOS.
 
-   The cause is a Newton iterate far outside the rails on a net that has only a
-   femtofarad or so of junction capacitance, such as a node between two series devices
-   or an output that drives nothing, when a large step crosses an edge that switches many
-   gates. The PSP model then returns NaN. ngspice's OSDI interface starts each device
-   from the last iterate, not from a prediction as its own models do, so every smaller
-   step starts from the NaN and fails too, and no tolerance or iteration limit moves the
-   stop. Nets of a real layout carry wire capacitance, and the schematic had none on these.
+   The devices named sit on nets with only a femtofarad or so of junction capacitance,
+   such as a node between two series devices or an output that drives nothing. The likely
+   mechanism, not traced to the iterate itself, is a Newton update in a step across an
+   edge that puts such a terminal far outside the rails, where the PSP equations give no
+   number. As the source of ngspice's
+   OSDI interface reads, each device is then evaluated at the last iterate
+   (``prev_solve`` is ``CKTrhsOld``), not at a prediction from the accepted points, so
+   every smaller step starts from the NaN and fails too. That is why no iteration limit
+   moved a stop. Nets of a real layout carry wire capacitance, and the schematic had none
+   on these.
 
    Every net now carries at least 1 fF to ground (``cshunt=1e-15`` in ``[spice]``, so in
    every bench), the estimated wire load of the smallest nets. Gear with reltol 1e-3,
-   ``xtrtol=3`` and KLU stopped in three of the first three levels runs at ss_cold
-   without it and finished all seven runs (five at ss_cold, two at tt) with it, with the
-   same K. With ``xtrtol=7`` and reltol 1e-3 it still stopped in two of five runs at
-   ss_cold (6.27 ns, 83.4 ns), so the load makes a stop rarer, not impossible, and the
-   step size still counts. The chosen options keep the reference tolerances
-   (section 5.5).
+   ``xtrtol=3`` and KLU stopped in three of five levels runs at ss_cold without it (the
+   other two were ended by hand), and finished all seven runs (five at ss_cold, two at tt)
+   with it, with the same K. With ``xtrtol=7`` and reltol 1e-3 it still stopped in two of
+   five runs at ss_cold (6.27 ns, 83.4 ns), so the load makes a stop rarer, not
+   impossible, and the step size still counts. The chosen options keep the reference
+   tolerances (section 5.5), under which all fifteen ``levels`` runs of the CI run of
+   commit 25a74dd and the four runs of ``make options-check`` completed.
+
+   The retry of 1.7 is gone. The SR latches, the comparators' release lines and the DAC
+   selects still resolve from the supply ramp with no defined start; no run with the
+   chosen options has stopped there, and the first strobe sets every latch before a frame
+   begins.
 
 2 First integrator and OTA
 --------------------------
@@ -293,3 +305,8 @@ its cause and the fix now in the design or the benches.
    with KLU, which takes about 17 to 18 CPU-s a simulated cycle against the 12 of the
    plan, and the budget stands in ``signoff/pending`` as ``run_time``. Fewer device
    evaluations (the flash holds 532 of the 1047 PSP devices) are the remaining way to it.
+
+   The clean-clone CI run of commit 25a74dd, with the overload pair in ``levels``, no
+   retry, KLU, the wire load and a 1 ns step limit in ``startup``, took 2871 s of wall
+   time and 22,365 s of CPU, 62 % of it in the fifteen ``levels`` runs, against 7150 s
+   and 47,980 s before.

@@ -32,62 +32,100 @@ DOUT = round(8192·(K − 2943.5)/2940) in two's complement.
 
 ## 2 Results
 
-The table below gives the figures of the whole circuit and its blocks on transistors (schematic,
-no layout yet). Each figure names the run that made it: `signoff sim signoff/rowan_tally.toml BENCH
---corner CORNER`, or the CI run of `signoff run`.
+The figures below are of the whole circuit and its blocks on transistors (schematic, no layout yet).
+Unless a line says otherwise they come from the clean-clone `.ci/run` of commit 25a74dd on
+2026-12-21, with an empty HOME, whose `signoff run signoff/rowan_tally.toml` ended SIGNOFF OPEN.
+Bold figures miss, and each stands in `signoff/pending` with its reason.
 
 ### 2.1 Whole converter
 
-From `signoff sim signoff/rowan_tally.toml BENCH --corner CORNER`, one bench at one corner, on
-2026-12-20 (levels: the level set of this release, outer levels at ±0.8923 FS; overload: the
-reference frame and the overload pair in two runs side by side).
+The `levels` bench converts the eight levels in four two-frame runs, and 1.05 FS followed by the
+level nearest mid-scale (−0.1027 V) in a fifth run. The fourth run converts that level from reset, so
+the two words must agree.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| linearity_typical, linearity | `levels.inl_lsb` | ≤ 4 (tt), ≤ 10 LSB14 | 0.377 | **104.9** | 1.632 |
+| linearity_typical, linearity | `levels.inl_lsb` | ≤ 4 (tt), ≤ 10 LSB14 | 0.377 | **97.08** | 1.632 |
 | conversion | `levels.error_lsb` | ≤ 164 LSB14 | 0.378 | 114.2 | 2.894 |
-| power | `levels.power_mw` | ≤ 6 mW (tt) | 1.577 | 1.255 | 1.925 |
-| second_decisions | `levels.second_decisions` | ≥ 2 | **0** | **0** | **0** |
-| — | `levels.coarse_error_lsb` (coarse counts alone) | — | 6.97 | 118.4 | 6.97 |
-| — | `levels.cpu_s`, CPU of the slowest two-frame run | — | 1945 s | 1987 s | 1806 s |
-| overload_flag | `overload.overload_ovr` | ≥ 1 | 1 | 1 | 1 |
-| overload_clear | `overload.mid_ovr` | ≤ 0 | 0 | 0 | 0 |
-| overload_recovery | `overload.recovery_lsb` | ≤ 1 LSB14 | **2** | **633** | 0 |
-| flash_codes | `flash_codes.wrong_codes` of 56 | ≤ 0 | 0 (2026-12-19) | **29** | 0 |
+| power | `levels.power_mw` | ≤ 6 mW (tt) | 1.584 | 1.260 | 1.934 |
+| second_decisions | `levels.second_decisions` | ≥ 2 | 2 | **0** | **0** |
+| — | `levels.coarse_error_lsb` (coarse counts alone) | — | 9.75 | 118.4 | 4.18 |
+| overload_flag | `levels.overload_ovr` | ≥ 1 | 1 | 1 | 1 |
+| overload_clear | `levels.mid_ovr` | ≤ 0 | 0 | 0 | 0 |
+| overload_recovery | `levels.recovery_lsb` | ≤ 1 LSB14 | **3** | **643** | 0 |
+| flash_codes | `flash_codes.wrong_codes` of 56 | ≤ 0 | 0 | **29** | 0 |
 
-All eight levels give exactly their ideal K at tt. At ss_cold the frame that follows a frame near
-full scale converts wrong (doc/failures.rst 1.8), and at every corner the outer levels reach their K
-without the second residue decision (1.6). The CPU times are of runs that shared the eight cores
-with seven to ten other simulations. A profile of the first ten cycles of a two-frame run on one
-core gave 290 s, so a two-frame run takes about 1500 s against the 12 minutes of the plan. The
-sign-off step of the clean-clone CI run of 2026-12-19 took 7676 s, and the CI run after it stopped at
-CI's limit of 7200 s (doc/failures.rst 5.4). With the overload bench and the block decks made
-shorter, the clean-clone `.ci/run` of commit 1f22386 (2026-12-20, empty HOME) took 7150 s of wall
-time and 47,980 s of CPU, and ended SIGNOFF OPEN. The order of the project's rows has changed since
-to start the overload runs earlier; `.ci/run` prints its own wall time at the end.
+At tt the eight levels give exactly their ideal K (297, 3322, 320, 4078, 1810, 5567, 2566 and 5590),
+as they did before this change. The word after the overload frame is one count of K higher than the
+same level's word from reset at tt. At ss_cold the frame that follows a frame near full scale
+converts wrong, and the overload frame leaves the integrators far from reset (doc/failures.rst 1.8).
+Under the options of this change (section 2.3) the outer levels use the second residue decision
+at tt, but not at ss_cold and ff_hot (1.6).
 
 ### 2.2 Blocks
 
-tt from `signoff sim ... --corner tt` on 2026-12-20, at −40, 27 and 125 °C; the worst value over
-tt, ss_cold and ff_hot (nine values) from the CI run of 2026-12-19, whose circuits are unchanged
-here, but for dac_timing, whose nine values come from the CI run of 1f22386.
+The table gives every block row at −40, 27 and 125 °C of each corner.
 
-| row | figure | limit | tt (−40 / 27 / 125 °C) | worst of nine |
+| row | figure | limit | tt (−40 / 27 / 125 °C) | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota1_gain | `ota1_loop.gain_db` | ≥ 66 dB | 72.63 / 71.19 / 67.62 | 68.00 / 67.63 / **63.53** | 74.56 / 72.84 / 67.57 |
+| ota1_phase_margin | `ota1_loop.pm_deg`, lower of both phases | ≥ 60° | 81.1 / 91.5 / 88.3 | **55.8** / 69.6 / 92.4 | 85.4 / 84.0 / 80.4 |
+| int1_settling | `int1_step.settle_ns` | ≤ 18 ns | 9.34 / 14.17 / 16.43 | **18.13** / 17.42 / **18.20** | 10.32 / 12.22 / 14.54 |
+| ota2_phase_margin | `ota2_loop.pm_deg`, lower of both phases | ≥ 60° | 88.8 / 97.9 / 93.9 | 65.4 / 77.9 / 100.6 | 91.3 / 89.8 / 87.1 |
+| int1_startup | `startup.int1_cm_mv` | ≤ 20 mV | 1.16 / 1.89 / 7.47 | 7.72 / 3.01 / 3.13 | 8.61 / 10.58 / 16.84 |
+| int2_startup | `startup.int2_cm_mv` | ≤ 20 mV | 1.70 / 1.15 / 6.63 | **38.82** / 8.86 / 2.98 | 7.34 / 9.59 / 16.10 |
+| dac_timing | `dac_timing.w_error_uv` | ±50 µV | 0.24 / −0.05 / −0.16 | −0.27 / −1.45 / −0.56 | −0.02 / −0.01 / −0.08 |
+| strobe_margin | `clocks.strobe_phi2d_ns` | ≥ 3 ns | 3.67 / 3.79 / 3.94 | 4.12 / 3.97 / 3.95 | 3.51 / 3.64 / 3.79 |
+
+`slice_offset` (σ of 30 seeds at tt, ≤ 5 mV) is 2.36 mV. The ideal loop (`ideal_range`, no corner)
+converts to within **92.4** LSB14 over ±1.0 FS against a row of 2 LSB14: it overflows from 0.98 FS
+(doc/design_review.rst, C4).
+
+### 2.3 Simulation options and cost
+
+Every bench runs with `method=gear reltol=1e-4 xtrtol=7 klu cshunt=1e-15`, set once in `[spice]`.
+`cshunt` puts 1 fF from every net to ground, the estimated wire load of the smallest nets. Without
+it the transistor model returned NaN on devices at nets with only junction capacitance, and ngspice
+restarted every smaller step from that NaN, so the run stopped with "timestep too small"
+(doc/failures.rst 1.9). `xtrtol` keeps the usual truncation factor in decks with XSPICE
+devices. No run is retried: a run that stops fails its bench. All fifteen `levels` runs of the CI run
+completed.
+
+`make options-check` converts the first level pair under these options and under the reference
+options (gear, reltol 1e-4, `xtrtol=7`, the sparse solver and the same wire load) and compares w and
+y at every phase end. On 2026-12-21, on the circuit and options of commit 25a74dd, it passed.
+
+| corner | largest w difference | largest y difference | codes | CPU-s, chosen / reference |
 |---|---|---|---|---|
-| ota1_gain | `ota1_loop.gain_db` | ≥ 66 dB | 72.5 / 71.0 / 67.6 | **63.5** (ss_cold, 125 °C) |
-| ota1_phase_margin | `ota1_loop.pm_deg`, lower of both phases | ≥ 60° | 80.5 / 91.4 / 88.3 | **55.1** (ss_cold, −40 °C) |
-| int1_settling | `int1_step.settle_ns` | ≤ 18 ns | 9.11 / 14.17 / 16.40 | **18.18** (ss_cold, 125 °C) |
-| ota2_phase_margin | `ota2_loop.pm_deg`, lower of both phases | ≥ 60° | 88.2 / 98.1 / 94.1 | met at all nine |
-| int1_startup | `startup.int1_cm_mv` | ≤ 20 mV | 0.69 / 2.36 / 7.90 | met at all nine |
-| int2_startup | `startup.int2_cm_mv` | ≤ 20 mV | 1.34 / 1.53 / 7.00 | **38.6** (ss_cold, −40 °C) |
-| slice_offset | `slice_offset.offset_mv`, sigma of 30 seeds | ≤ 5 mV | 2.27 (deck that also searched the coarse threshold; its residue search is unchanged) | tt only (the row sets 30 samples at tt) |
-| dac_timing | `dac_timing.w_error_uv` | ±50 µV | −0.11 to 0.31 (0.5 mV past the trip point) | met at all nine, −0.11 to 0.59 (CI run of 1f22386) |
-| strobe_margin | `clocks.strobe_phi2d_ns` | ≥ 3 ns | 3.50 to 4.08 (2026-12-19) | ss_cold 3.94; ff_hot 3.50 |
+| tt | 0.59 µV | 3.59 µV | the same | 938 / 1061 |
+| ss_cold | 1.94 µV | 14.57 µV | the same | 992 / 1097 |
 
-The ideal loop (`ideal_range`, no corner) converts to within 92.4 LSB14 over ±1.0 FS against a
-row of 2 LSB14: it overflows from 0.98 FS (doc/design_review.rst, C4).
+Tolerances that would meet the plan's 12 CPU-s a simulated cycle move y by 0.15 to 2 mV against the
+reference over a frame (doc/failures.rst 5.5), which is a tenth of a residue step, so they are not
+used. The budget is therefore missed and stands in `signoff/pending` as `run_time`.
 
-Bold figures miss; each stands in `signoff/pending` with its reason.
+The table gives the CPU of each bench at each corner. The `levels` figures are the five runs of the
+CI run, which shared the eight cores with up to fifteen other simulations. The others are the
+user CPU of `signoff sim signoff/rowan_tally.toml BENCH --corner CORNER` on the same circuit and
+options on 2026-12-21, with up to twenty simulations sharing the cores.
+
+| bench | runs a corner | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| levels | 5 two-frame runs | 4551 s | 4837 s | 4527 s |
+| flash_codes | 4 modes | 788 s | 822 s | 789 s |
+| dac_timing | 3 temperatures | 819 s | 786 s | 826 s |
+| startup | 3 temperatures | 571 s | 567 s | 620 s |
+| ota1_loop | 3 temperatures | 113 s | 105 s | 121 s |
+| int1_step | 3 temperatures | 91 s | 93 s | 94 s |
+| clocks | 3 temperatures | 55 s | 59 s | 59 s |
+| ota2_loop | 3 temperatures | 31 s | 38 s | 36 s |
+| slice_offset | 30 seeds, tt only | 1005 s | — | — |
+
+The whole circuit has 1047 PSP devices and 223 MIM capacitors; the flash holds 532 of the devices.
+`levels.cpu_per_cycle_s` is 17.30, 18.39 and 17.21 CPU-s a simulated cycle at tt, ss_cold and ff_hot
+(the plan allows 12), and a two-frame run takes 900 to 980 CPU-s. The clean-clone `.ci/run` took
+2871 s of wall time and 22,365 s of CPU on eight cores, against the aim of 30 minutes and 3 CPU-hours;
+before this change it took 7150 s and 47,980 s.
 
 ## 3 Use
 
