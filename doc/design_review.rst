@@ -143,10 +143,11 @@ run that shows it, and the table gives the result.
 ---------------------------
 
 The first cut on transistors was reviewed as a whole circuit, with a frame at tt, block
-decks at the slow corners and a profile of the whole-circuit transient. The three findings
+decks at the slow corners and a profile of the whole-circuit transient. D6, D9 and F1
 below concern the cost and the completion of the simulations and are closed or measured
-here. The others (D1 to D5, D7, D8) and the later ones on the plan's changes (F2 to F4)
-belong to the corner and range work and are not taken up in this table yet.
+here, and D4 is measured. The others (D1 to D3, D5, D7, D8) and the later ones on the
+plan's changes (F2 to F4) belong to the corner and range work and are not taken up in this
+table yet.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +158,13 @@ belong to the corner and range work and are not taken up in this table yet.
      - severity
      - fix
      - cover
+   * - D4
+     - ``int1_step`` uses ideal phases. Driven by clock_gen and switch_driver, INT1 settles
+       in 38.5 and 27.2 ns at ss_cold, -40 and 27 C. The first frame after power-up there
+       misses conversion by 14 LSB14.
+     - blocks int1_settling, conversion
+     - not built
+     - ``signoff/pending``
    * - D6
      - A 13-cycle window at tt cost 515 CPU-s, 86 % of it device evaluation, and the
        clean-clone CI took 6326 and 7150 s against a limit of 7200 s.

@@ -122,6 +122,23 @@ its cause and the fix now in the design or the benches.
    chosen options has stopped there, and the first strobe sets every latch before a frame
    begins.
 
+1.10 Frames at ss_cold that depend on what came before (open)
+   The ``levels`` bench gave 114.2 LSB14 of ``conversion`` at ss_cold, within the row,
+   and 97.1 LSB14 of ``linearity``. Each of its runs starts from initialised integrator
+   and CMFB nodes (1.4) and converts only its own pair, so it never showed a first frame
+   after power-up or a frame after a distant level. The power-up run of README 2.1,
+   on the circuit of commit 8044722, showed both. The first frame at -0.7199 V read
+   K 362 against 298, 178 LSB14 against the row's 164. The level +0.5280 V read 42 counts
+   low after power-up and 9 high after -0.3079 V, and -0.3079 V read 10 and 59 counts
+   high in the same two cases. Over these frames the endpoint error after the fit is
+   218 LSB14.
+
+   The causes are two failures already open at ss_cold: the first integrator does not
+   settle within its phase (2.8), and the integrators are not back at their reset state
+   when a frame starts (1.8, 2.7). Their fixes are this failure's fix. A bench that
+   converts a first frame after power-up and frames after distant levels is not built
+   yet, and ``conversion_ss_cold`` stands in ``signoff/pending``.
+
 2 First integrator and OTA
 --------------------------
 
@@ -162,6 +179,22 @@ its cause and the fix now in the design or the benches.
    integrator output resets do not finish in one phase there, INT2's start-up common mode
    is 39 mV off, the phase-1 load of OTA1 fades and its margin falls to 55 deg. Wider or
    boosted switches are the fix; the rows stand in ``signoff/pending``.
+
+2.8 First integrator not settled within its phase at ss_cold (open)
+   ``int1_step`` gave 18.13, 17.42 and 18.20 ns at ss_cold at -40, 27 and 125 C, so the
+   miss was listed at 125 C. The bench drives the integrator's switches from ideal pulse
+   sources and starts the CMFB lines at their ideal values. With the modulator's own
+   clock_gen and switch_driver driving it, integrator 2 and the flash as load, a step of
+   0.217 V (the bench's is about 0.42 V) and the settled value read from a phase 2 made
+   40 ns longer, the integrator took 38.5 and
+   27.2 ns at -40 and 27 C and 17.4 ns at 125 C (README 2.2). At -40 C w is still 11 %
+   short of its step when the 24 MHz phase ends, 16.3 ns after dac_phi2d. At tt and
+   -40 C it took 15.9 ns against the bench's 9.34 ns.
+
+   Which difference between the bench and the driven integrator costs the time is not
+   yet measured. ``int1_step`` is to take its phases from clock_gen and switch_driver
+   and its final value from a long phase (design review D4); it does not yet. The row
+   ``int1_settling`` stands in ``signoff/pending`` with the driven figures.
 
 3 Flash
 -------

@@ -45,8 +45,8 @@ the two words must agree.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| linearity_typical, linearity | `levels.inl_lsb` | ≤ 4 (tt), ≤ 10 LSB14 | 0.377 | **97.08** | 1.632 |
-| conversion | `levels.error_lsb` | ≤ 164 LSB14 | 0.378 | 114.2 | 2.894 |
+| linearity_typical, linearity | `levels.inl_lsb` | ≤ 4 (tt), ≤ 10 LSB14 | 0.377 | **97.08** on the bench's frames, **218** after power-up or a distant level | 1.632 |
+| conversion | `levels.error_lsb` | ≤ 164 LSB14 | 0.378 | 114.2 on the bench's frames, **178** on the first frame after power-up | 2.894 |
 | power | `levels.power_mw` | ≤ 6 mW (tt) | 1.584 | 1.260 | 1.934 |
 | second_decisions | `levels.second_decisions` | ≥ 2 | 2 | **0** | **0** |
 | — | `levels.coarse_error_lsb` (coarse counts alone) | — | 9.75 | 118.4 | 4.18 |
@@ -62,6 +62,23 @@ converts wrong, and the overload frame leaves the integrators far from reset (do
 Under the options of this change (section 2.3) the outer levels use the second residue decision
 at tt, but not at ss_cold and ff_hot (1.6).
 
+At ss_cold the bench's figures hold for its own frames alone. Each `levels` run starts from
+initialised integrator and CMFB nodes and converts only its own pair, so the bench converts no first
+frame after power-up and no frame after a distant level. A power-up run of the whole converter at
+ss_cold outside CI, on the circuit of commit 8044722, converts such frames wrong. The first frame
+after power-up at −0.7199 V reads K 362 against the ideal 298, an error of 178 LSB14 before any fit.
+The level +0.5280 V (ideal K 4884) reads 4842 after power-up and 4893 after −0.3079 V, and −0.3079 V
+(ideal 1812) reads 1822 after power-up and 1871 after +0.5280 V. Over these frames the endpoint error
+after the fit is 218 LSB14. The causes are the first integrator's settling at ss_cold (section 2.2)
+and integrators that are not back at their reset state when a frame starts (doc/failures.rst 1.10).
+The run is not a bench of the project, so CI does not repeat it, and the case stands in
+`signoff/pending` as `conversion_ss_cold`.
+
+In that run the supplies and references ramp from zero in 50 ns (the references through 10 Ω into the
+on-chip decoupling, the supplies through 1 Ω), the 24 MHz clock comes from 50 Ω with 0.3 ns edges,
+rst_n is held low for four cycles, and the input comes through 1 kΩ per side and changes at the
+rising edge that starts cycle 0 of its frame.
+
 ### 2.2 Blocks
 
 The table gives every block row at −40, 27 and 125 °C of each corner.
@@ -70,12 +87,34 @@ The table gives every block row at −40, 27 and 125 °C of each corner.
 |---|---|---|---|---|---|
 | ota1_gain | `ota1_loop.gain_db` | ≥ 66 dB | 72.63 / 71.19 / 67.62 | 68.00 / 67.63 / **63.53** | 74.56 / 72.84 / 67.57 |
 | ota1_phase_margin | `ota1_loop.pm_deg`, lower of both phases | ≥ 60° | 81.1 / 91.5 / 88.3 | **55.8** / 69.6 / 92.4 | 85.4 / 84.0 / 80.4 |
-| int1_settling | `int1_step.settle_ns` | ≤ 18 ns | 9.34 / 14.17 / 16.43 | **18.13** / 17.42 / **18.20** | 10.32 / 12.22 / 14.54 |
+| int1_settling | `int1_step.settle_ns`, ideal phase sources | ≤ 18 ns | 9.34 / 14.17 / 16.43 | **18.13** / **17.42** / **18.20** | 10.32 / 12.22 / 14.54 |
 | ota2_phase_margin | `ota2_loop.pm_deg`, lower of both phases | ≥ 60° | 88.8 / 97.9 / 93.9 | 65.4 / 77.9 / 100.6 | 91.3 / 89.8 / 87.1 |
 | int1_startup | `startup.int1_cm_mv` | ≤ 20 mV | 1.16 / 1.89 / 7.47 | 7.72 / 3.01 / 3.13 | 8.61 / 10.58 / 16.84 |
 | int2_startup | `startup.int2_cm_mv` | ≤ 20 mV | 1.70 / 1.15 / 6.63 | **38.82** / 8.86 / 2.98 | 7.34 / 9.59 / 16.10 |
 | dac_timing | `dac_timing.w_error_uv` | ±50 µV | 0.24 / −0.05 / −0.16 | −0.27 / −1.45 / −0.56 | −0.02 / −0.01 / −0.08 |
 | strobe_margin | `clocks.strobe_phi2d_ns` | ≥ 3 ns | 3.67 / 3.79 / 3.94 | 4.12 / 3.97 / 3.95 | 3.51 / 3.64 / 3.79 |
+
+The `int1_step` bench drives the first integrator's switches from ideal pulse sources and starts its
+CMFB lines at their ideal values, so its settling times are not those of the integrator in the
+converter, above all at −40 °C. In a run outside CI on the circuit of commit 8044722 the modulator's
+own clock_gen and switch_driver drove the integrator, with integrator 2 and the flash as its load and
+the DAC selects and controls through kit buffers. w stepped by 0.217 V differential (input −0.548 V
+with three units high, the loop's largest step inside ±0.9 FS) in the second integrating cycle after
+reset. The settling time runs from the rise of dac_phi2d to the last time w lies outside 0.1 % of
+its settled value, which was read with phase 2 of that one cycle made 40 ns longer. The table gives
+the figures of that run.
+
+| corner | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 15.9 ns | 14.4 ns | 9.6 ns |
+| ss_cold | **38.5 ns** | **27.2 ns** | 17.4 ns |
+| ff_hot | 10.8 ns | 9.2 ns | 13.2 ns |
+
+The row therefore fails at ss_cold at −40 and 27 °C, by up to twice its limit. At −40 °C w is still
+11 % short of its step when the 24 MHz phase ends, 16.3 ns after dac_phi2d. At 125 °C the bench's
+18.20 ns misses, while the driven integrator settles in 17.4 ns. At tt and −40 °C the row holds with
+2 ns of margin. The ss_cold figures of the bench are bold at all three temperatures for these
+reasons.
 
 `slice_offset` (σ of 30 seeds at tt, ≤ 5 mV) is 2.36 mV. The ideal loop (`ideal_range`, no corner)
 converts to within **92.4** LSB14 over ±1.0 FS against a row of 2 LSB14: it overflows from 0.98 FS
